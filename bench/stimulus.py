@@ -1,0 +1,36 @@
+"""Bench environment: supplies, sources with their impedance, and logic inputs behind kit buffers."""
+
+EDGE = 1e-9
+
+
+def supplies(vdd, vref):
+    return [f"Vsupply vdd_source 0 {vdd}", "Rsupply vdd_source vdd 1", "Csupply vdd 0 100n",
+            f"Vreference vref_source 0 {vref}", "Rreference vref_source vref 10", "Creference vref 0 100n", ""]
+
+
+def analog(name, events, ohms):
+    """A PWL voltage source stepping to each (time, volts) with 1 ns edges, through its source impedance."""
+    return [f"V{name}_source {name}_source 0 PWL({pwl(events)})", f"R{name}_source {name}_source {name} {ohms}"]
+
+
+def logic(name, events, vdd):
+    """A logic input: PWL source with 1 ns edges into a sky130_fd_sc_hd__buf_2, whose output is the net."""
+    levels = [(time, vdd if level else 0) for time, level in events]
+    return [f"V{name}_source {name}_source 0 PWL({pwl(levels)})",
+            f"X{name}_buffer {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def pwl(events):
+    """(time, value) steps as PWL points: each value holds until the next step, which takes one edge."""
+    events = sorted(events)
+    points = [(0.0, events[0][1])]
+    for time, value in events[1:]:
+        if value != points[-1][1]:
+            points += [(max(time, points[-1][0] + EDGE / 10), points[-1][1]), (max(time, points[-1][0]) + EDGE, value)]
+    return " ".join(f"{time:.12g} {value:.6g}" for time, value in points)
+
+
+def clock(name, frequency, vdd, delay=0.0):
+    period = 1 / frequency
+    return [f"V{name}_source {name}_source 0 PULSE(0 {vdd} {delay:.12g} {EDGE} {EDGE} {period / 2 - EDGE:.12g} {period:.12g})",
+            f"X{name}_buffer {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]

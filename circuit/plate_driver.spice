@@ -1,0 +1,33 @@
+.subckt plate_driver d en en_b out vref vdd vss
+
+* PULL-UP GATE: NAND of d and en, on VDD
+* Minimum devices: each gate drives only one output-stage gate of about 5 fF.
+XMNU1 up d up_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMNU2 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMPU1 up d vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMPU2 up en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+
+* PULL-DOWN GATE: NOR of d and en_b, on VDD
+XMND1 down d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMND2 down en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMPD1 down_stack d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+XMPD2 down en_b down_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+
+* OUTPUT STAGE ON VREF
+* The PMOS sits in its own well at VREF, so it has no body effect, and a gate at VDD
+* holds it off. 4/0.15 gives about 1.5 kOhm at ss, -40 C, a time constant near 1 ns
+* on the 16-unit group, which is the largest load that one size serves.
+XMPO out up vref vref sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2
++ ad=0.58 as=1.16 pd=4.58 ps=9.16 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+* 2/0.15: about the PMOS strength at full VDD drive
+XMNO out down vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+.ends plate_driver
