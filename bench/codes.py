@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
@@ -80,6 +80,13 @@ def decode(values, vdd):
     return np.array(codes)
 
 
+def node_extremes(values, vdd):
+    """Lowest voltage, and highest above VDD, over the plates and top plates in NODES."""
+    low = min(values[f"low_{node}"] for node in NODES)
+    high = max(values[f"high_{node}"] for node in NODES)
+    return low, high - vdd
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock", type=float, default=6.5e6, help="clock frequency in Hz")
@@ -91,7 +98,7 @@ def main():
     link.unlink(missing_ok=True)
     link.symlink_to(KIT_VVP)
 
-    table = cdac_weights.measure(env)
+    table, front_offset = cdac_weights.measure(env)
     weights, trim = trim_code(table, int(env["seed"] or 1))
     values = harness.run(deck(env, trim, options.clock), "codes", env["dir"])
     vdd = float(env["vdd"])
@@ -100,11 +107,12 @@ def main():
     lsb = lsb_volts(env["vref"])
     inp = INN + (np.array(CODES) + 0.5 - 512) * lsb
     fit = fit_offset_gain(measured, ideal_code(inp, INN, env["vref"]))
-    model = Converter(weights).codes(inp, np.full(inp.shape, INN), trim)
-    low = min(values[f"low_{node}"] for node in NODES)
-    high = max(values[f"high_{node}"] for node in NODES)
+    # The comparator adds no offset of its own in a schematic without mismatch.
+    model = Converter(weights).codes(inp, np.full(inp.shape, INN), trim, offset_v=-front_offset)
+    low, over = node_extremes(values, vdd)
     figures = {"max_error_lsb": fit.max_error_lsb, "model_error_lsb": float(np.max(np.abs(model - measured))),
-               "node_low_v": low, "node_over_vdd_v": high - vdd, "trim_code": trim,
+               "node_low_v": low, "node_over_vdd_v": over, "trim_code": trim,
+               "front_offset_mv": front_offset * 1e3,
                "offset_lsb": fit.offset, "gain": fit.gain}
     figures |= {f"code_{index}": code for index, code in enumerate(measured)}
     figures |= {f"model_code_{index}": code for index, code in enumerate(model)}

@@ -1,18 +1,13 @@
 comparator input-referred noise from .noise over the integration window
 
-* The StrongARM input pair integrates its own noise current on the integration nodes a_p and a_n
-* until the cross-coupled pair takes over, and regeneration then amplifies signal and noise alike.
-* The estimate is sigma^2 = integral of S_in(f) sinc^2(pi f T) df + 2 kT / (gm T G), where S_in is the
-* input-referred PSD of the pair, tail and clock driver with the clock high and a_p, a_n held at the
-* supply (the bias at the start of evaluation), T is the time from the clock edge to the peak of the
-* differential voltage on a_p and a_n, G is that peak over the input, and the second term is the
-* kT/C that the precharge leaves on a_p and a_n. T and G come from a transient of the same
-* comparator at the same common mode.
-* Left out: the noise of the cross-coupled devices and of the output nodes' reset, which the
-* integration gain G divides, and the fall of gm as the integration nodes discharge. Because the
-* window ends at the peak, the estimate ignores the further averaging during regeneration.
-* Flicker noise is counted from 10 Hz. The top-plate kT/C is budgeted apart, so the bench's input
-* resistors are noiseless.
+* ngspice has no periodic noise analysis, so this is an estimate of one decision's input-referred
+* noise. With the clock high and a_p, a_n held at VDD (the start of evaluation), the input-referred
+* PSD of the comparator and its clock driver is weighted by sinc^2(pi f T) and integrated from 10 Hz to
+* 100 GHz. T runs from the clock edge to the peak of the differential voltage on a_p, a_n in a
+* transient at the same common mode, and G is that peak over the input. The precharge kT/C left on
+* a_p, a_n adds 2 kT / (gm T G).
+* Left out: the cross-coupled pair and the output reset, whose noise G divides, the fall of gm
+* during integration, the averaging after the peak, and the top-plate kT/C, which is budgeted apart.
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -26,7 +21,8 @@ xbk3 ckh vss vss vdd vdd clk3 sky130_fd_sc_hd__buf_2
 xbk4 ckh vss vss vdd vdd clk4 sky130_fd_sc_hd__buf_2
 
 * TRANSIENT COMPARATORS
-* A 1 mV difference is stepped onto the 1.75 pF top plates before the first clock edge.
+* A 1 mV difference is stepped onto the 1.75 pF top plates before the first clock edge. The
+* window ends where the difference on a_p, a_n first reaches 99% of its peak.
 vbp1 bp1 0 pwl(0 0 4n 0 5n 0.5m)
 vbn1 bn1 0 pwl(0 0 4n 0 5n -0.5m)
 cp1 bp1 inp1 1.75p
@@ -47,25 +43,20 @@ xdut2 inp2 inn2 clk2 q2 qb2 vdd vss comparator
 
 * HELD COMPARATORS
 * Clock high, a_p and a_n held at the supply through sense sources. The difference of the sense
-* currents, times 1 kOhm, is the noise output. The AC input drives the inp bottom plate.
-vsig3 bp3 0 dc 0 ac 1
-cp3 bp3 inp3 1.75p
-cn3 0 inn3 1.75p
-rp3 inp3 cm3 1t noisy=0
-rn3 inn3 cm3 1t noisy=0
+* currents, times 1 kOhm, is the noise output. The input-referred PSD is defined at the gates, so
+* these copies take their bias and AC input from sources there and carry no signal in time.
 vcm3 cm3 0 0.68
+vsig3 inp3 cm3 dc 0 ac 1
+vref3 inn3 cm3 0
 xdut3 inp3 inn3 clk3 q3 qb3 vdd vss comparator
 vsp3 vdd xdut3.a_p 0
 vsn3 vdd xdut3.a_n 0
 hp3 op3 0 vsp3 1k
 hn3 on3 0 vsn3 1k
 
-vsig4 bp4 0 dc 0 ac 1
-cp4 bp4 inp4 1.75p
-cn4 0 inn4 1.75p
-rp4 inp4 cm4 1t noisy=0
-rn4 inn4 cm4 1t noisy=0
 vcm4 cm4 0 0.82
+vsig4 inp4 cm4 dc 0 ac 1
+vref4 inn4 cm4 0
 xdut4 inp4 inn4 clk4 q4 qb4 vdd vss comparator
 vsp4 vdd xdut4.a_p 0
 vsn4 vdd xdut4.a_n 0
@@ -95,15 +86,30 @@ noise v(op4,on4) vsig4 dec 20 10 100g
 
 * WINDOW AND GAIN
 save v(clk1) v(clk2) v(xdut1.a_p) v(xdut1.a_n) v(xdut2.a_p) v(xdut2.a_n) v(inp1) v(inn1) v(inp2) v(inn2) v(vdd)
-tran 5p 20n
+tran 5p 30n
 let vhalf = v(vdd)[0] / 2
+
+* BIAS CHECK
+* A failed operating point falls back to a transient one, which leaves the 1 GOhm top plates
+* far from their common mode, so the run is stopped. The same holds for a thermometer without noise.
+meas tran cm1_start find v(inp1) at=1n > /dev/null
+meas tran cm2_start find v(inp2) at=1n > /dev/null
+let kt = noise1.onoise_spectrum[0]^2 / 4e3
+if (abs(cm1_start - 0.68) gt 1e-3) or (abs(cm2_start - 0.82) gt 1e-3)
+  echo "error: the top plates did not start at their common mode"
+  quit 1
+end
+if (kt lt 3e-21) or (kt gt 6e-21)
+  echo "error: the thermometer resistor gives no plausible kT"
+  quit 1
+end
 
 meas tran tclock when v(clk1)=$&vhalf rise=1 > /dev/null
 let tbefore = tclock - 1e-9
 let vdiff = v(inp1) - v(inn1)
 meas tran vin find vdiff at=$&tbefore > /dev/null
 let gain_a = (v(xdut1.a_n) - v(xdut1.a_p)) / vin
-meas tran gain_068 max gain_a from=$&tclock to=20n > /dev/null
+meas tran gain_068 max gain_a from=$&tclock to=30n > /dev/null
 let gmark = 0.99 * gain_068
 meas tran tpeak when gain_a=$&gmark rise=1 from=$&tclock > /dev/null
 let window_068 = tpeak - tclock
@@ -113,7 +119,7 @@ let tbefore = tclock - 1e-9
 let vdiff = v(inp2) - v(inn2)
 meas tran vin find vdiff at=$&tbefore > /dev/null
 let gain_a = (v(xdut2.a_n) - v(xdut2.a_p)) / vin
-meas tran gain_082 max gain_a from=$&tclock to=20n > /dev/null
+meas tran gain_082 max gain_a from=$&tclock to=30n > /dev/null
 let gmark = 0.99 * gain_082
 meas tran tpeak when gain_a=$&gmark rise=1 from=$&tclock > /dev/null
 let window_082 = tpeak - tclock
@@ -121,7 +127,6 @@ let window_082 = tpeak - tclock
 * INTEGRATION
 * The window's sinc^2 weights the input-referred PSD, which is integrated by the trapezoid rule.
 * The transconductance is read from the gain at 1 MHz, the 101st point of the sweep.
-let kt = noise1.onoise_spectrum[0]^2 / 4e3
 
 let f = noise3.frequency
 let x = pi * f * window_068

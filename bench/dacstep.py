@@ -4,14 +4,14 @@ the tester's search finds on the model of the same corner, and the plate levels 
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent))
 import codes as converter_bench  # noqa: E402
 import harness  # noqa: E402
 import stimulus  # noqa: E402
 import weights as cdac_weights  # noqa: E402
 
 INN = INP = 0.75
-TRACK, STEP = 150e-9, 40e-9
+TRACK, STEP = 150e-9, 75e-9      # STEP: the half cycle that a trial has to settle
 SEQUENCE = [0, 1023] + [code for k in range(1, 32) for code in (32 * k - 1, 32 * k)]
 BITS = range(9, -1, -1)
 PLATES = [f"bp{bit}" for bit in BITS]
@@ -56,7 +56,7 @@ def steps_lsb(values):
 
 def main():
     env = harness.environment()
-    table = cdac_weights.measure(env)
+    table, _ = cdac_weights.measure(env)
     _, trim = converter_bench.trim_code(table, int(env["seed"] or 1))
     values = harness.run(deck(env, trim), "dacstep", env["dir"])
     steps = steps_lsb(values)

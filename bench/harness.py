@@ -48,7 +48,7 @@ def run(text, name, folder):
 def figures(text, source="log"):
     found = {}
     for name, value in re.findall(rf"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
-        if re.fullmatch(NUMBER, value):
+        if re.fullmatch(NUMBER, value) or re.fullmatch(r"[-+]?(nan|inf)", value, re.I):
             found[name.lower()] = float(value)
     failed = re.findall(r"(?mi)^\s*\.?meas\w*\s+\w+\s+(\w+).*failed", text) + re.findall(r"(?mi)^\s*(\w+)\s*=\s*failed", text)
     if failed:

@@ -4,7 +4,7 @@ import json
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.append(str(Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
 
@@ -28,6 +28,12 @@ def segment_times(trim):
     start = FIRST + (MEASURED.index(trim) - 1) * OTHER
     sample_b = start + TRACK
     return start, None, start, sample_b, sample_b + 2 * SETTLE, range(5, -1, -1)
+
+
+def offset_times():
+    """After the trim segments: track with INP = INN, then hold code 512 on both sides."""
+    start = FIRST + (len(MEASURED) - 1) * OTHER
+    return start, start + TRACK, start + TRACK + 2 * SETTLE
 
 
 def deck(env):
@@ -57,6 +63,13 @@ def deck(env):
             for state, time in (("on", on + STEP - 3e-9), ("off", on + 2 * STEP - 3e-9)):
                 measures += [f".meas tran y_{state}_{bit}_{code} find v(xdut.yp) at={time:.12g}",
                              f".meas tran b_{state}_{bit}_{code} find v({node}) at={time:.12g}"]
+    start, sample, end = offset_times()
+    track += [(start, 1), (sample, 0)]
+    drive += [(start, 0), (sample, 1)]
+    inp += [(start + 10e-9, INN)]
+    dac[9] += [(sample, 1), (end, 0)]
+    measures += [f".meas tran offset_yp find v(xdut.yp) at={end - 5e-9:.12g}",
+                 f".meas tran offset_yn find v(xdut.yn) at={end - 5e-9:.12g}"]
     lines = [harness.deck_head(env, "CDAC weights of sar_analog for every trim code"),
              *stimulus.supplies(vdd, env["vref"]),
              *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", [(0, INN)], "1k")]
@@ -68,7 +81,7 @@ def deck(env):
         lines += stimulus.logic(f"trim{bit}", trim[bit], vdd)
     lines += ["Xdut inp inn vref vdd 0 track top_rst drive comp_clk " + " ".join(f"dac{bit}" for bit in BITS)
               + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", "",
-              f".tran 5n {FIRST + (len(MEASURED) - 1) * OTHER:.12g}", *measures]
+              f".tran 5n {end + 10e-9:.12g}", *measures]
     return "\n".join(lines) + "\n.end\n"
 
 
@@ -105,17 +118,20 @@ def weights(values):
 
 
 def measure(env):
+    """The weights table of both sides, and YP - YN at code 512 after sampling INP = INN, which is
+    the offset that the switches and the array add at the comparator."""
     values = harness.run(deck(env), "weights", env["dir"])
     table = weights(values)
     # The N side is the same circuit as the P side, so it takes the P weights.
-    return {"vref": env["vref"], "corner": env["corner"], "p": {"w": table}, "n": {"w": table}}
+    return {"vref": env["vref"], "corner": env["corner"], "p": {"w": table}, "n": {"w": table}}, values["offset_yp"] - values["offset_yn"]
 
 
 def main():
     env = harness.environment()
-    result = measure(env)
+    result, offset = measure(env)
     Path(env["dir"], "weights.json").write_text(json.dumps(result, indent=1))
-    harness.report({"w9_t0": result["p"]["w"][0][0], "w4_t0": result["p"]["w"][0][5], "ws_t0": result["p"]["w"][0][10]})
+    harness.report({"w9_t0": result["p"]["w"][0][0], "w4_t0": result["p"]["w"][0][5], "ws_t0": result["p"]["w"][0][10],
+                    "front_offset_mv": offset * 1e3})
 
 
 if __name__ == "__main__":

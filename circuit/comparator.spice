@@ -1,10 +1,18 @@
 .subckt comparator inp inn clk q q_b vdd vss
-XMT tail clk vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
+
+* STRONGARM
+* 1/1 tail in triode limits the pair to 8 to 23 uA a side over the corners, which keeps it in weak inversion
+XMT tail clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+* low Vt for a 0.68 V common mode at ss, 1.62 V, -40 C; 8/0.3 gives gm/Id near 20 at 12 uA, for noise
 XM1 a_p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 XM2 a_n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+* 34 fF on each integration node sets the integration noise near 0.2 mV rms at 27 C
+XC1 a_p vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XC2 a_n vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+* 2 um cross-coupled pairs regenerate the integrated difference in under 5 ns at ss, -40 C
 XM3 o_p o_n a_p vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XM4 o_n o_p a_n vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
@@ -13,6 +21,7 @@ XM5 o_p o_n vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XM6 o_n o_p vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* 1 um precharge restores VDD in under 1 ns at ss, -40 C, well inside the 77 ns reset
 XM7 o_p clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XM8 o_n clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
@@ -21,26 +30,30 @@ XM9 a_p clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 XM10 a_n clk vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
-XC1 a_p vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-XC2 a_n vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-* buffers
+
+* BUFFERS
+* The SR latch loads its set and reset inputs differently in each state, and on o_p and o_n that
+* difference is an offset of about 0.5 mV whose sign follows the last decision. Two minimum
+* inverters on each side give the StrongARM outputs the same load on both sides at every decision.
 XMB1 b_p o_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMB2 b_p o_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
-XMB3 b_n o_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMB3 s_b b_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-XMB4 b_n o_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XMB4 s_b b_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
-XMB5 s_b b_p vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMB5 b_n o_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-XMB6 s_b b_p vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
+XMB6 b_n o_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
 XMB7 r_b b_n vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMB8 r_b b_n vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
-* SR latch
+
+* SR LATCH
+* 0.84 um NAND pair: buffers and latch add 0.8 ns at ss, -40 C into a kit buffer and 5 fF of wire
 XML1 q s_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
 XML2 q q_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
@@ -57,4 +70,5 @@ XML7 q_b r_b x_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
 XML8 x_n q vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+
 .ends comparator

@@ -2,39 +2,51 @@
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 trim3 trim2 trim1 trim0 comp
 
 * PHASES
-* top_reset closes first and opens first: buf_8 and inv_8 for about 0.5 pF of switch gates
-Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
-Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
-Xir1 rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
+* At r0 the LSB plates fall to VSS first, straight from the code, while X still floats, so
+* X comes back to ground by itself. top_reset closes four gate delays later, the MSB and S
+* drivers let go after six, and sample_tg closes after eight. At r3 top_reset opens after
+* four, sample_tg after six and the drivers take over after eight.
+Xdr1 top_rst vss vss vdd vdd rst_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdr2 rst_d1 vss vss vdd vdd rst_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xdr3 rst_d2 vss vss vdd vdd rst_d3 sky130_fd_sc_hd__dlygate4sd3_1
+Xdr4 rst_d3 vss vss vdd vdd rst_d4 sky130_fd_sc_hd__dlygate4sd3_1
+* buf_8 and inv_8 for about 0.5 pF of switch gates
+Xbr1 rst_d4 vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
+Xir1 rst_d4 vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
 
-* Break-before-make: the MSB and S drivers let go one delay after top_reset closes, and
-* sample_tg closes one delay later; at the sampling edge the order reverses.
-Xdt1 track vss vss vdd vdd track_d1a sky130_fd_sc_hd__dlygate4sd3_1
-Xdt2 track_d1a vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
-Xdt3 track_d1 vss vss vdd vdd track_d2a sky130_fd_sc_hd__dlygate4sd3_1
-Xdt4 track_d2a vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
-Xst1 track_d1 track_d2 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
+Xdt1 track vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt2 track_d1 vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt3 track_d2 vss vss vdd vdd track_d3 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt4 track_d3 vss vss vdd vdd track_d4 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt5 track_d4 vss vss vdd vdd track_d5 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt6 track_d5 vss vss vdd vdd track_d6 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt7 track_d6 vss vss vdd vdd track_d7 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt8 track_d7 vss vss vdd vdd track_d8 sky130_fd_sc_hd__dlygate4sd3_1
+Xst1 track_d6 track_d8 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
 Xst2 sample_b vss vss vdd vdd sample sky130_fd_sc_hd__inv_4
 
-Xdd1 drive vss vss vdd vdd drive_d1a sky130_fd_sc_hd__dlygate4sd3_1
-Xdd2 drive_d1a vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
-Xdd3 drive_d1 vss vss vdd vdd drive_d2a sky130_fd_sc_hd__dlygate4sd3_1
-Xdd4 drive_d2a vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
-Xen1 drive_d1 drive_d2 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
+Xdd1 drive vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd5 drive_d4 vss vss vdd vdd drive_d5 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd6 drive_d5 vss vss vdd vdd drive_d6 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd7 drive_d6 vss vss vdd vdd drive_d7 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd8 drive_d7 vss vss vdd vdd drive_d8 sky130_fd_sc_hd__dlygate4sd3_1
+Xen1 drive_d6 drive_d8 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
 Xen2 msb_en_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
 
 * CODE
-* The LSB plates fall to VSS one delay after top_reset closes, with the MSB drivers.
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
 Xc8 dac8 vss vss vdd vdd d8 sky130_fd_sc_hd__buf_2
 Xc7 dac7 vss vss vdd vdd d7 sky130_fd_sc_hd__buf_2
 Xc6 dac6 vss vss vdd vdd d6 sky130_fd_sc_hd__buf_2
 Xc5 dac5 vss vss vdd vdd d5 sky130_fd_sc_hd__buf_2
-Xc4 dac4 drive_d1 vss vss vdd vdd d4 sky130_fd_sc_hd__and2_2
-Xc3 dac3 drive_d1 vss vss vdd vdd d3 sky130_fd_sc_hd__and2_2
-Xc2 dac2 drive_d1 vss vss vdd vdd d2 sky130_fd_sc_hd__and2_2
-Xc1 dac1 drive_d1 vss vss vdd vdd d1 sky130_fd_sc_hd__and2_2
-Xc0 dac0 drive_d1 vss vss vdd vdd d0 sky130_fd_sc_hd__and2_2
+Xc4 dac4 vss vss vdd vdd d4 sky130_fd_sc_hd__buf_2
+Xc3 dac3 vss vss vdd vdd d3 sky130_fd_sc_hd__buf_2
+Xc2 dac2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
+Xc1 dac1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
+Xc0 dac0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 
 * P SIDE
 Xtp9 inp bp9 sample sample_b vdd vss sample_tg
@@ -96,6 +108,22 @@ Xcq q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 Xcqb q_b vss vss vdd vdd q_b_load sky130_fd_sc_hd__buf_2
 
 * ESTIMATED WIRE LOADS
+Xwires yp xp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sp tp3 tp2 tp1 tp0
++ yn xn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sn tn3 tn2 tn1 tn0 vss cdac_wires
+* Input and phase routing across the array.
+Cwinp inp vss 30f
+Cwinn inn vss 40f
+Cwrst rst vss 20f
+Cwrstb rst_b vss 20f
+Cwsample sample vss 15f
+Cwsampleb sample_b vss 15f
+Cwen msb_en vss 15f
+Cwenb msb_en_b vss 15f
+.ends sar_analog
+
+* The array's wire loads stand apart so that block benches of the array carry the same ones.
+.subckt cdac_wires yp xp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sp tp3 tp2 tp1 tp0
++ yn xn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sn tn3 tn2 tn1 tn0 vss
 * Top plates: routing under the grounded shield to the comparator and top_reset.
 Cwyp yp vss 60f
 Cwyn yn vss 60f
@@ -133,13 +161,4 @@ Cwtn3 tn3 vss 4f
 Cwtn2 tn2 vss 2f
 Cwtn1 tn1 vss 1f
 Cwtn0 tn0 vss 1f
-* Input and phase routing across the array.
-Cwinp inp vss 30f
-Cwinn inn vss 40f
-Cwrst rst vss 20f
-Cwrstb rst_b vss 20f
-Cwsample sample vss 15f
-Cwsampleb sample_b vss 15f
-Cwen msb_en vss 15f
-Cwenb msb_en_b vss 15f
-.ends sar_analog
+.ends cdac_wires

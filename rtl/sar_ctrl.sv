@@ -49,8 +49,10 @@ module sar_ctrl (
   end
 
   always_comb begin
+    // The MSB bits hold the last code through tracking, so that the MSB
+    // drivers keep their plates until the analog block lets them go.
     if (tracking_next)
-      dac_next = '0;
+      dac_next = {dac[9:5], 5'b0};
     else if (cycle_next == FirstTrial)
       dac_next = 10'b10_0000_0000;
     else

@@ -10,7 +10,7 @@ case $test in
   *) echo "run.sh: unknown test $test" >&2; exit 2 ;;
 esac
 
-out=build/logic/tests
+out=${SIGNOFF_DIR:-build/logic/tests}
 mkdir -p "$out"
 
 # DESIGN VIEW

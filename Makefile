@@ -1,0 +1,49 @@
+CONFIG := signoff/giasplitsar.toml
+SIM := signoff sim $(CONFIG)
+
+.PHONY: all logic cdac typ corners dacstep supply switches comparator test signoff layout model trimsearch datasheet clean
+
+all: logic cdac
+
+logic:
+	bash flow/build_logic.sh
+
+cdac:
+	python3 circuit/make_cdac_array.py
+	git diff --exit-code circuit/cdac_array.spice
+
+# CONVERTER ON TRANSISTORS
+typ: logic
+	$(SIM) codes --corner tt
+
+corners: logic
+	$(SIM) codes --corner ss_cold
+	$(SIM) codes --corner ff_hot
+
+dacstep:
+	$(SIM) dacstep --corner tt
+
+supply: logic
+	$(SIM) supply --corner tt
+
+# BLOCK BENCHES
+switches:
+	$(SIM) switches --corner ss_cold --at vdd=1.62,1.98
+
+comparator:
+	$(SIM) comparator --corner tt
+	$(SIM) comparator_noise --corner tt
+
+# TESTS AND SIGN-OFF
+test: logic
+	python3 -m pytest -q
+
+signoff: logic
+	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
+
+# NOT BUILT YET
+layout model trimsearch datasheet:
+	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+supply current of the converter at 500 kS/s, logic as kit transistors
+.include "$ROOT/circuit/sar_analog.spice"
+.include "$ROOT/build/logic/sar_ctrl.spice"
+.param vref=1.5
+.param period={1/6.5e6}
+
+* SUPPLIES
+Vsupply vdd_source 0 {vdd}
+Rsupply vdd_source vdd 1
+Csupply vdd 0 100n
+Vreference vref_source 0 {vref}
+Rreference vref_source vref 10
+Creference vref 0 100n
+
+* INPUTS
+Vinp_source inp_source 0 0.62
+Rinp_source inp_source inp 1k
+Vinn_source inn_source 0 0.75
+Rinn_source inn_source inn 1k
+Vclk_source clk_source 0 PULSE(0 {vdd} {0.25*period} 1n 1n {period/2-1n} {period})
+Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
+Vrst_source rst_source 0 PWL(0 {vdd} 5n {vdd} 6n 0 {2.5*period} 0 {2.5*period+1n} {vdd})
+Xrst_buffer rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+Ven_source en_source 0 {vdd}
+Xen_buffer en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
+Vtrim_source trim_source 0 {vdd}
+Vtrim_low trim_low 0 0
+Xtrim3_buffer trim_source 0 0 vdd vdd trim3 sky130_fd_sc_hd__buf_2
+Xtrim2_buffer trim_low 0 0 vdd vdd trim2 sky130_fd_sc_hd__buf_2
+Xtrim1_buffer trim_low 0 0 vdd vdd trim1 sky130_fd_sc_hd__buf_2
+Xtrim0_buffer trim_low 0 0 vdd vdd trim0 sky130_fd_sc_hd__buf_2
+
+* CONVERTER
+* The buffers of the bench draw from the same VDD, so they are counted; they stand in for
+* the buffers that an MCU puts in front of the IP.
+Xanalog inp inn vref vdd 0 track top_rst drive comp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ trim3 trim2 trim1 trim0 comp sar_analog
+Xlogic clk rst_n en comp track top_rst drive comp_clk dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0
++ data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid vdd 0 sar_ctrl
+Cload_data9 data9 0 10f
+Cload_data8 data8 0 10f
+Cload_data7 data7 0 10f
+Cload_data6 data6 0 10f
+Cload_data5 data5 0 10f
+Cload_data4 data4 0 10f
+Cload_data3 data3 0 10f
+Cload_data2 data2 0 10f
+Cload_data1 data1 0 10f
+Cload_data0 data0 0 10f
+Cload_valid valid 0 10f
+
+* Conversion n starts at r0 = (3.25 + 13 n) periods; conversions 2 to 4 are averaged.
+.tran 5n {68.5*period}
+.meas tran vdd_avg avg i(Vsupply) from={29.25*period} to={68.25*period}
+.meas tran vref_avg avg i(Vreference) from={29.25*period} to={68.25*period}
+.meas tran valid_seen max v(valid) from={29.25*period} to={68.25*period}
+.meas tran vdd_ua param='-vdd_avg*1e6'
+.meas tran vref_ua param='-vref_avg*1e6'
+.meas tran current_ua param='-(vdd_avg+vref_avg)*1e6'
+.end

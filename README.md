@@ -1,0 +1,84 @@
+# giasplitsar
+
+giasplitsar is a 10-bit, 500 kS/s pseudo-differential SAR ADC for a general-purpose
+microcontroller on SKY130 (sky130A). Each input spans 0 to 1.5 V against a 1.5 V reference, so
+one LSB is 1.465 mV, and the converter runs from a 6.5 MHz clock, 13 cycles a conversion, at
+1.62 to 1.98 V and -40 to 125 C.
+
+INP and INN are sampled on the bottom plates of two identical split capacitor DACs, while both
+top plates are held at INN. The P side then runs the binary search and the N side holds code
+512, and a StrongARM comparator decides between the two top plates. Each DAC has a five-bit
+MSB array and a five-bit LSB array of 31 units of 50 fF with no termination unit, joined by a
+bridge capacitor drawn 6% above its ideal value. A four-bit bank of switched capacitors (0.25,
+0.5, 1 and 2 units) on the LSB-array node lowers the LSB array's weight in steps of about
+0.25 LSB (scale-down trim). A production tester sets the TRIM pins from the converter's own
+codes, by the search in `model/trim.py`.
+
+```
+ INP ── sample_tg x6 ──┐                    VREF ── plate_driver x11 ──┐
+                       v                                               v
+     ┌── P: MSB 16 8 4 2 1, S ── YP ── Cb ── XP ── LSB 16 8 4 2 1, trim 2 1 1/2 1/4 ── trim_switch x4 ── TRIM[3:0]
+     │    top_reset: YP to INN, XP to VSS  │
+INN ─┤                          comparator (StrongARM and SR latch) ── sar_ctrl ── DATA[9:0], VALID
+     │    top_reset: YN to INN, XN to VSS  │                              │ phases, P code
+     └── N: same array, code 512 ───── YN ─┘                              │
+ INN ── sample_tg x6 ──┘                         CLK, RST_N, EN ──────────┘
+```
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| INP, INN | analog in | 0 to 1.5 V | inputs; INN also resets both top plates; source impedance at most 1 kOhm (INP) and 2 kOhm (INN) |
+| VREF | supply in | 1.5 V | reference, supplies the plate drivers |
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
+| CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s) |
+| RST_N | in | VDD logic | asynchronous reset, active low, holds the tracking state |
+| EN | in | VDD logic | converts back to back while high |
+| TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
+| DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |
+| VALID | out | VDD logic | high for one cycle after each completed conversion |
+
+Full accuracy holds for abs(INP - INN) up to 0.75 V. A difference above 1.1 V is outside the
+operating conditions.
+
+## Results
+
+Every figure below comes from `signoff sim signoff/giasplitsar.toml BENCH --corner CORNER`
+(the same benches that `signoff run` runs) on the schematic: the analog blocks as kit transistors
+and MIM capacitors with estimated wire loads, the logic as RTL in ngspice's d_cosim behind kit
+buffers, except in the supply bench, where it is the synthesised netlist of kit cells. No layout
+is drawn yet, so no figure is extracted.
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on the build machine, besides ngspice,
+Icarus Verilog, Yosys and the SKY130 PDK under `$PDK_ROOT`. Its configuration is
+`signoff/giasplitsar.toml`, which includes the locked limits in `signoff/giasplitsar.limits.toml`.
+The last line of `signoff run` is the verdict, and only SIGNOFF PASS is signed off. Every figure
+that is not met yet, and every part of the specification that is not built yet, stands in
+`signoff/pending` with its reason.
+
+## Use
+
+    make typ      # the whole converter on transistors, eight DC conversions, typical corner
+    make test     # the Python and logic tests
+
+`make corners` runs the codes bench at the slow and fast corners, `make dacstep`, `make supply`,
+`make switches` and `make comparator` run the other benches, and `make signoff` runs the whole
+sign-off as CI does (`.ci/run`).
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| circuit/ | hand-written SPICE subcircuits, one block a file; `cdac_array.spice` is written by `make_cdac_array.py` |
+| rtl/ | the SAR logic in SystemVerilog |
+| flow/ | synthesis of the logic to kit cells and its SPICE netlist |
+| bench/ | ngspice decks and the bench scripts that signoff runs |
+| model/ | the Python model, the tester's trim search and the offset and gain fit |
+| tests/ | pytest tests, the logic testbenches, test inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| doc/ | the design review table and the design notes |
