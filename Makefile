@@ -1,7 +1,7 @@
 CONFIG := signoff/giasplitsar.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all logic cdac typ corners dacstep supply switches comparator test signoff layout model trimsearch datasheet clean
+.PHONY: all logic cdac typ corners dacstep supply model trimsearch switches comparator flow test signoff layout datasheet clean
 
 all: logic cdac
 
@@ -26,6 +26,13 @@ dacstep:
 supply: logic
 	$(SIM) supply --corner tt
 
+# MODEL, 20 MISMATCH SEEDS AT EVERY CORNER
+model:
+	$(SIM) model
+
+trimsearch:
+	$(SIM) trimsearch
+
 # BLOCK BENCHES
 switches:
 	$(SIM) switches --corner ss_cold --at vdd=1.62,1.98
@@ -33,6 +40,9 @@ switches:
 comparator:
 	$(SIM) comparator --corner tt
 	$(SIM) comparator_noise --corner tt
+
+flow:
+	bash flow/run_flow.sh
 
 # TESTS AND SIGN-OFF
 test: logic
@@ -42,7 +52,7 @@ signoff: logic
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # NOT BUILT YET
-layout model trimsearch datasheet:
+layout datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

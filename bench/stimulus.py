@@ -34,3 +34,18 @@ def clock(name, frequency, vdd, delay=0.0):
     period = 1 / frequency
     return [f"V{name}_source {name}_source 0 PULSE(0 {vdd} {delay:.12g} {EDGE} {EDGE} {period / 2 - EDGE:.12g} {period:.12g})",
             f"X{name}_buffer {name}_source 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2"]
+
+
+def analog_block(vdd, track, drive, dac, trim):
+    """sar_analog as Xdut, its phase, code and trim inputs driven from PWL events behind kit buffers.
+
+    track also drives top_rst; dac and trim map each bit to its events."""
+    lines = []
+    for name, events in [("track", track), ("top_rst", track), ("drive", drive), ("comp_clk", [(0, 0)])]:
+        lines += logic(name, events, vdd)
+    for bit in range(9, -1, -1):
+        lines += logic(f"dac{bit}", dac[bit], vdd)
+    for bit in range(4):
+        lines += logic(f"trim{bit}", trim[bit], vdd)
+    return lines + ["Xdut inp inn vref vdd 0 track top_rst drive comp_clk " + " ".join(f"dac{bit}" for bit in range(9, -1, -1))
+                    + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", ""]

@@ -73,15 +73,8 @@ def deck(env):
     lines = [harness.deck_head(env, "CDAC weights of sar_analog for every trim code"),
              *stimulus.supplies(vdd, env["vref"]),
              *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", [(0, INN)], "1k")]
-    for name, events in [("track", track), ("top_rst", track), ("drive", drive), ("comp_clk", [(0, 0)])]:
-        lines += stimulus.logic(name, events, vdd)
-    for bit in BITS:
-        lines += stimulus.logic(f"dac{bit}", dac[bit], vdd)
-    for bit in range(4):
-        lines += stimulus.logic(f"trim{bit}", trim[bit], vdd)
-    lines += ["Xdut inp inn vref vdd 0 track top_rst drive comp_clk " + " ".join(f"dac{bit}" for bit in BITS)
-              + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", "",
-              f".tran 5n {end + 10e-9:.12g}", *measures]
+    lines += stimulus.analog_block(vdd, track, drive, dac, trim)
+    lines += [f".tran 5n {end + 10e-9:.12g}", *measures]
     return "\n".join(lines) + "\n.end\n"
 
 

@@ -1,13 +1,10 @@
 .subckt plate_driver d en en_b out vref vdd vss
 
 * PULL-UP GATE: NAND of d and en, on VDD
-* The output stage turns on slowly and off fast: the stack that turns the PMOS on is
-* long-channel (0.42/6, two in series), and the device that turns it off is minimum. The slow turn-on
-* keeps the plates that stay put from being kicked as their neighbours move, and the
-* fast turn-off breaks before the other device makes.
-XMNU1 up d up_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1
+* Minimum devices: each gate drives only one output-stage gate of about 5 fF.
+XMNU1 up d up_stack vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XMNU2 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=6 nf=1
+XMNU2 up_stack en vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 XMPU1 up d vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
@@ -19,11 +16,10 @@ XMND1 down d vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 XMND2 down en_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-* 0.42/8: the slow turn-on of the NMOS, about 3 to 5 ns like the PMOS
-XMPD1 down_stack d vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
-XMPD2 down en_b down_stack vdd sky130_fd_pr__pfet_01v8 W=0.42 L=8 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+XMPD1 down_stack d vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
+XMPD2 down en_b down_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
++ ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.345 nrs=0.345 sa=0 sb=0 sd=0
 
 * OUTPUT STAGE ON VREF
 * The PMOS sits in its own well at VREF, so it has no body effect, and a gate at VDD

@@ -149,3 +149,35 @@ def test_node_extremes_pick_the_worst_node(order):
     last = len(codes.NODES) - 1
     assert low == pytest.approx(-0.01 * last)
     assert over == pytest.approx(1.5 + 0.01 * last - 1.8)
+
+
+# DECKS
+
+ENV = {"corner": "tt", "vdd": "1.8", "temp": "27", "dir": "/tmp", "header": "header.spice",
+       "netlist": "cells.spice", "vref": 1.5, "seed": ""}
+
+
+def measured_names(deck):
+    import re
+    return set(re.findall(r"(?m)^\.meas tran (\w+) ", deck))
+
+
+def test_weights_deck_measures_what_the_table_reads():
+    names = measured_names(weights.deck(ENV))
+    values = {name: 1.0 for name in names}
+    for name in names:
+        if name.startswith("b_on_"):
+            values[name] = 1.5
+        if name.startswith("b_off_"):
+            values[name] = 0.0
+        if name.startswith("y_on_"):
+            values[name] = 1.1
+    values["inp_b_0"] = 0.5
+    assert len(weights.weights(values)) == 16
+    assert {"offset_yp", "offset_yn"} <= names
+
+
+def test_dacstep_deck_measures_what_the_steps_read():
+    names = measured_names(dacstep.deck(ENV, 8))
+    assert {f"y_{index}" for index in range(len(dacstep.SEQUENCE))} <= names
+    assert {"x_0", "x_1023", "bp9_0", "bp0_1023"} <= names

@@ -1,0 +1,253 @@
+import importlib.util
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import Converter, lsb_volts, nominal_capacitors, parse_weights, weights_from_capacitors
+from model.trim import best_trim_code, weight_errors_lsb
+from model.weights import side_weights
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.append(str(ROOT / "bench"))
+import block_weights  # noqa: E402
+import harness  # noqa: E402
+import trimsearch  # noqa: E402
+
+# bench/model.py would shadow the model package under its own name.
+_spec = importlib.util.spec_from_file_location("model_bench", ROOT / "bench" / "model.py")
+model_bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(model_bench)
+
+ENV = {"corner": "tt", "vdd": "1.8", "temp": "27", "dir": "/nonexistent", "header": "header.spice",
+       "netlist": "cells.spice", "vref": 1.5, "seed": ""}
+
+
+def p_and_n_capacitors():
+    p = nominal_capacitors()
+    n = nominal_capacitors(unit=50.2e-15, x_parasitic=63e-15)
+    return p, n
+
+
+def simulated_values(tables, vref=1.5, base=0.3):
+    """Deck measures whose plates step 0 to VREF, for {side: {code: row of 11 weights}}."""
+    values = {}
+    for side, rows in tables.items():
+        for code, row in rows.items():
+            for group, weight in zip(block_weights.GROUPS, row):
+                key = f"{side}{group}_{code}"
+                values |= {f"y_off_{key}": base, f"y_on_{key}": base + weight * vref,
+                           f"b_off_{key}": 1e-7, f"b_on_{key}": vref + 1e-7}
+    return values
+
+
+# SUPERPOSITION
+
+def test_superposition_gives_every_trim_code():
+    for caps in p_and_n_capacitors():
+        measured = {code: list(side_weights(caps, code)) for code in block_weights.MEASURED}
+        table = np.array(block_weights.superpose(measured))
+        assert table.shape == (16, 11)
+        for code in range(16):
+            exact = side_weights(caps, code)
+            assert np.allclose(table[code, 5:10], exact[5:10], rtol=1e-12, atol=0)
+            assert np.allclose(table[code, [0, 1, 2, 3, 4, 10]], exact[[0, 1, 2, 3, 4, 10]], rtol=1e-5, atol=0)
+
+
+def test_superposed_table_moves_the_weight_error_by_trim_steps():
+    caps = nominal_capacitors()
+    measured = {code: list(side_weights(caps, code)) for code in block_weights.MEASURED}
+    table = block_weights.superpose(measured)
+    weights = parse_weights({"vref": 1.5, "corner": "tt", "p": {"w": table}, "n": {"w": table}})
+    exact = weights_from_capacitors(caps)
+    assert np.allclose(weight_errors_lsb(weights), weight_errors_lsb(exact), atol=5e-4)
+    assert weight_errors_lsb(weights)[0] == pytest.approx(1.80, abs=0.02)
+
+
+def test_superposition_refuses_bad_input():
+    good = {code: [0.1] * 11 for code in block_weights.MEASURED}
+    missing = dict(good)
+    del missing[4]
+    with pytest.raises(ValueError, match="needed"):
+        block_weights.superpose(missing)
+    with pytest.raises(ValueError, match="10 weights"):
+        block_weights.superpose(good | {2: [0.1] * 10})
+    for bad in (math.nan, -0.1, 0.0, "0.1", True):
+        with pytest.raises(ValueError, match="not a positive number"):
+            block_weights.superpose(good | {8: [0.1] * 10 + [bad]})
+
+
+# MEASURED VALUES
+
+def test_measured_values_give_each_side_its_own_weights():
+    p_caps, n_caps = p_and_n_capacitors()
+    tables = {side: {code: list(side_weights(caps, code)) for code in block_weights.MEASURED}
+              for side, caps in (("p", p_caps), ("n", n_caps))}
+    values = simulated_values(tables)
+    for side in ("p", "n"):
+        measured = block_weights.measured_weights(values, side)
+        for code in block_weights.MEASURED:
+            assert np.allclose(measured[code], tables[side][code], rtol=1e-6)
+    assert not np.allclose(block_weights.measured_weights(values, "p")[0],
+                           block_weights.measured_weights(values, "n")[0], rtol=1e-4)
+
+
+def test_measured_values_refuse_bad_input():
+    caps = nominal_capacitors()
+    tables = {side: {code: list(side_weights(caps, code)) for code in block_weights.MEASURED} for side in "pn"}
+    values = simulated_values(tables)
+
+    missing = dict(values)
+    del missing["y_on_n4_2"]
+    with pytest.raises(harness.BenchError, match="y_on_n4_2 is missing"):
+        block_weights.measured_weights(missing, "n")
+    with pytest.raises(harness.BenchError, match="not a number"):
+        block_weights.measured_weights(values | {"b_on_p9_0": math.nan}, "p")
+    with pytest.raises(harness.BenchError, match="moved only"):
+        block_weights.measured_weights(values | {"b_on_ps_8": 0.3}, "p")
+    with pytest.raises(harness.BenchError, match="not positive"):
+        block_weights.measured_weights(values | {"y_on_p0_1": 0.2}, "p")
+
+
+def test_deck_measures_what_the_parser_reads():
+    text = block_weights.deck(ENV)
+    measured = set(re.findall(r"(?m)^\.meas tran (\w+) ", text))
+    needed = set(simulated_values({side: {code: [0.1] * 11 for code in block_weights.MEASURED} for side in "pn"}))
+    assert needed | {"offset_yp", "offset_yn"} == measured
+    assert text.startswith("CDAC weights") and text.rstrip().endswith(".end")
+    assert len(re.findall(r"(?m)^Xtrim_[pn]\d ", text)) == 8
+    assert len(re.findall(r"(?m)^Xreset_[pn] ", text)) == 2
+
+
+def test_deck_steps_follow_each_other_inside_their_segment():
+    edges = []
+    for code in block_weights.MEASURED:
+        start, sample, first, end = block_weights.segment_times(code)
+        assert start < sample < first < end
+        for group in block_weights.GROUPS:
+            on, off = block_weights.step_times(code, group)
+            assert first <= on < off and off + block_weights.STEP <= end + 1e-15
+            edges.append(on)
+    assert block_weights.segment_times(0)[0] >= block_weights.offset_times()[2]
+    assert np.all(np.diff(edges) >= 2 * block_weights.STEP - 1e-15)
+
+
+# NOISE AND SEED
+
+def test_seed():
+    assert trimsearch.seed(ENV) == 1
+    assert trimsearch.seed(ENV | {"seed": "7"}) == 7
+    for bad in ("x", "-3", "1.5"):
+        with pytest.raises(harness.BenchError, match="SIGNOFF_SEED"):
+            trimsearch.seed(ENV | {"seed": bad})
+
+
+def test_noise_deck_keeps_the_comparator_noise_method():
+    source = trimsearch.NOISE_DECK.read_text()
+    text = trimsearch.noise_deck(ENV, source)
+    assert text.splitlines()[0] == source.splitlines()[0]
+    assert '.include "header.spice"' in text and '.include "cells.spice"' in text
+    assert len(re.findall(r"(?mi)^\.end\s*$", text)) == 1
+    assert "print noise_uv_rms" in text
+    with pytest.raises(harness.BenchError, match="title"):
+        trimsearch.noise_deck(ENV, "* no title\n.control\n.endc\n.end\n")
+    with pytest.raises(harness.BenchError, match="control"):
+        trimsearch.noise_deck(ENV, "title\nr1 a 0 1k\n.end\n")
+
+
+def test_noise_figure():
+    assert trimsearch.noise_figure({"noise_uv_rms": 195.0, "noise_cm068_uv_rms": 187.0}) == pytest.approx(195e-6)
+    with pytest.raises(harness.BenchError, match="no noise_uv_rms"):
+        trimsearch.noise_figure({"noise_cm068_uv_rms": 187.0})
+    for bad in (0.0, -20.0, 5e4):
+        with pytest.raises(harness.BenchError, match="plausible"):
+            trimsearch.noise_figure({"noise_uv_rms": bad})
+
+
+def test_sampling_noise_known_answer():
+    # sqrt(2 kT / 1.75 pF) at 300.15 K is 68.8 uV, and 79.2 uV at 125 C.
+    assert trimsearch.sampling_noise_v(27, 1.0) == pytest.approx(68.82e-6, rel=1e-3)
+    assert trimsearch.sampling_noise_v(125, 0.91) == pytest.approx(79.25e-6 / 0.91, rel=1e-3)
+    assert trimsearch.sampling_noise_v(-40, 1.0) < trimsearch.sampling_noise_v(27, 1.0)
+    with pytest.raises(ValueError):
+        trimsearch.sampling_noise_v(27, 0.0)
+
+
+# TRIM SEARCH
+
+def test_search_lands_on_the_best_code():
+    weights = weights_from_capacitors(nominal_capacitors())
+    converter = Converter(weights)
+    found, count, noise_lsb = trimsearch.search(converter, 0.3e-3, 80e-6, np.random.default_rng(3), offset_v=2e-3)
+    assert noise_lsb == pytest.approx(math.hypot(0.3e-3 / converter.input_gain(8), 80e-6) / lsb_volts(1.5))
+    assert 2 <= count <= 20
+    assert found.code == best_trim_code(weights)
+
+
+@pytest.mark.parametrize("chosen, steps", [(6, 2), (10, 2), (8, 0)])
+def test_code_figures_in_both_directions(chosen, steps):
+    weights = weights_from_capacitors(nominal_capacitors())
+    errors = weight_errors_lsb(weights)
+    assert best_trim_code(weights) == 8
+    figures = trimsearch.code_figures(chosen, weights)
+    assert figures["code_error_steps"] == steps
+    assert figures["weight_error_lsb"] == pytest.approx(errors[chosen])
+    assert figures["best_weight_error_lsb"] == pytest.approx(errors[8])
+
+
+# OFFSET
+
+def test_threshold_figure():
+    assert model_bench.threshold_figure({"threshold_uv": -2100.0, "bracket_uv": 6.1}) == pytest.approx(-2.1e-3)
+    with pytest.raises(harness.BenchError, match="no bracket_uv"):
+        model_bench.threshold_figure({"threshold_uv": 10.0})
+    with pytest.raises(harness.BenchError, match="no threshold_uv"):
+        model_bench.threshold_figure({"bracket_uv": 6.0})
+    with pytest.raises(harness.BenchError, match="bracket"):
+        model_bench.threshold_figure({"threshold_uv": 10.0, "bracket_uv": 5e3})
+
+
+def test_offset_deck_bisects_with_checks():
+    text = model_bench.offset_deck(ENV)
+    assert text.startswith("comparator offset") and text.rstrip().endswith(".end")
+    assert "repeat 16" in text and "alterparam offset = $try" in text
+    assert "Xcomparator top_p top_n comp_clk q q_b vdd 0 comparator" in text
+    assert text.count("quit 1") == 4
+
+
+def test_array_offset_from_the_weights():
+    p_caps = nominal_capacitors()
+    equal = Converter(weights_from_capacitors(p_caps))
+    assert model_bench.array_offset_v(equal) == 0.0
+
+    weights = weights_from_capacitors(p_caps)
+    heavy_n = weights.n.copy()
+    heavy_n[:, 0] *= 1.001
+    converter = Converter(parse_weights(weights.to_dict() | {"n": {"w": heavy_n.tolist()}}))
+    # The N code 512 puts bit 9 at VREF, which bit 9 also samples at INN against.
+    expected = -(weights.p[0, 0] * 0.001) * (1.5 - 0.75)
+    assert model_bench.array_offset_v(converter) == pytest.approx(expected, rel=1e-9)
+
+
+def test_decision_offset_signs():
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    assert model_bench.decision_offset_v(converter, 1e-3, 0.0) == pytest.approx(-1e-3)
+    assert model_bench.decision_offset_v(converter, 0.0, 0.2e-3) == pytest.approx(-0.2e-3)
+    assert model_bench.decision_offset_v(converter, -1e-3, -0.2e-3) == pytest.approx(1.2e-3)
+
+
+@pytest.mark.parametrize("offset_v", [2e-3, -0.7e-3])
+def test_midscale_offset_known_answer(offset_v):
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    expected = offset_v / converter.input_gain(8) / lsb_volts(1.5)
+    assert model_bench.midscale_offset_lsb(converter, 8, offset_v) == pytest.approx(expected, rel=1e-6)
+    assert model_bench.midscale_offset_lsb(converter, 8, 0.0) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_midscale_offset_out_of_range_fails():
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    with pytest.raises(ValueError, match="64 LSB"):
+        model_bench.midscale_offset_lsb(converter, 8, 0.2)
