@@ -2,39 +2,32 @@
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 trim3 trim2 trim1 trim0 comp
 
 * PHASES
-* At r0 the LSB plates fall to VSS first, straight from the code, while X still floats, so
-* X comes back to ground by itself. top_reset closes four gate delays later, the MSB and S
-* drivers let go after six, and sample_tg closes after eight. At r3 top_reset opens after
-* four, sample_tg after six and the drivers take over after eight.
-Xdr1 top_rst vss vss vdd vdd rst_d1 sky130_fd_sc_hd__dlygate4sd3_1
-Xdr2 rst_d1 vss vss vdd vdd rst_d2 sky130_fd_sc_hd__dlygate4sd3_1
-Xdr3 rst_d2 vss vss vdd vdd rst_d3 sky130_fd_sc_hd__dlygate4sd3_1
-Xdr4 rst_d3 vss vss vdd vdd rst_d4 sky130_fd_sc_hd__dlygate4sd3_1
+* At r0 top_reset closes while every driver still holds the code; the MSB and S drivers let go
+* two gate delays later, and sample_tg closes after four. The LSB plates stay at the code until
+* r1, by which time top_reset holds X at ground. At r3 top_reset opens first, then sample_tg,
+* and the drivers take over after four delays.
 * buf_8 and inv_8 for about 0.5 pF of switch gates
-Xbr1 rst_d4 vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
-Xir1 rst_d4 vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
+Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
+Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
+Xir1 rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
 
 Xdt1 track vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt2 track_d1 vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt3 track_d2 vss vss vdd vdd track_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt4 track_d3 vss vss vdd vdd track_d4 sky130_fd_sc_hd__dlygate4sd3_1
-Xdt5 track_d4 vss vss vdd vdd track_d5 sky130_fd_sc_hd__dlygate4sd3_1
-Xdt6 track_d5 vss vss vdd vdd track_d6 sky130_fd_sc_hd__dlygate4sd3_1
-Xdt7 track_d6 vss vss vdd vdd track_d7 sky130_fd_sc_hd__dlygate4sd3_1
-Xdt8 track_d7 vss vss vdd vdd track_d8 sky130_fd_sc_hd__dlygate4sd3_1
-Xst1 track_d6 track_d8 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
+Xst1 track_d2 track_d4 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
 Xst2 sample_b vss vss vdd vdd sample sky130_fd_sc_hd__inv_4
 
 Xdd1 drive vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
-Xdd5 drive_d4 vss vss vdd vdd drive_d5 sky130_fd_sc_hd__dlygate4sd3_1
-Xdd6 drive_d5 vss vss vdd vdd drive_d6 sky130_fd_sc_hd__dlygate4sd3_1
-Xdd7 drive_d6 vss vss vdd vdd drive_d7 sky130_fd_sc_hd__dlygate4sd3_1
-Xdd8 drive_d7 vss vss vdd vdd drive_d8 sky130_fd_sc_hd__dlygate4sd3_1
-Xen1 drive_d6 drive_d8 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
+Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
 Xen2 msb_en_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
+* Bit 9 takes its plate one delay before the other MSB drivers at r3, so that its plate is held
+* when the others fall and pull the floating top plate down with them.
+Xen3 drive_d2 drive_d3 vss vss vdd vdd bit9_en_b sky130_fd_sc_hd__nand2_2
+Xen4 bit9_en_b vss vss vdd vdd bit9_en sky130_fd_sc_hd__inv_4
 
 * CODE
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
@@ -49,20 +42,30 @@ Xc1 dac1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 Xc0 dac0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 
 * P SIDE
+* Drivers are repeated in proportion to their plates (four on 16 units, two on 8), so the big
+* groups settle with one time constant and a plate that holds is not dragged by its neighbours.
 Xtp9 inp bp9 sample sample_b vdd vss sample_tg
 Xtp8 inp bp8 sample sample_b vdd vss sample_tg
 Xtp7 inp bp7 sample sample_b vdd vss sample_tg
 Xtp6 inp bp6 sample sample_b vdd vss sample_tg
 Xtp5 inp bp5 sample sample_b vdd vss sample_tg
 Xtps inp sp sample sample_b vdd vss sample_tg
-Xdp9 d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
-Xdp8 d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
+Xdp9a d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
+Xdp9b d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
+Xdp9c d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
+Xdp9d d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
+Xdp8a d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
+Xdp8b d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
 Xdp7 d7 msb_en msb_en_b bp7 vref vdd vss plate_driver
 Xdp6 d6 msb_en msb_en_b bp6 vref vdd vss plate_driver
 Xdp5 d5 msb_en msb_en_b bp5 vref vdd vss plate_driver
 Xdps vss msb_en msb_en_b sp vref vdd vss plate_driver
-Xdp4 d4 vdd vss bp4 vref vdd vss plate_driver
-Xdp3 d3 vdd vss bp3 vref vdd vss plate_driver
+Xdp4a d4 vdd vss bp4 vref vdd vss plate_driver
+Xdp4b d4 vdd vss bp4 vref vdd vss plate_driver
+Xdp4c d4 vdd vss bp4 vref vdd vss plate_driver
+Xdp4d d4 vdd vss bp4 vref vdd vss plate_driver
+Xdp3a d3 vdd vss bp3 vref vdd vss plate_driver
+Xdp3b d3 vdd vss bp3 vref vdd vss plate_driver
 Xdp2 d2 vdd vss bp2 vref vdd vss plate_driver
 Xdp1 d1 vdd vss bp1 vref vdd vss plate_driver
 Xdp0 d0 vdd vss bp0 vref vdd vss plate_driver
@@ -80,14 +83,22 @@ Xtn7 inn bn7 sample sample_b vdd vss sample_tg
 Xtn6 inn bn6 sample sample_b vdd vss sample_tg
 Xtn5 inn bn5 sample sample_b vdd vss sample_tg
 Xtns inn sn sample sample_b vdd vss sample_tg
-Xdn9 vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
-Xdn8 vss msb_en msb_en_b bn8 vref vdd vss plate_driver
+Xdn9a vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
+Xdn9b vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
+Xdn9c vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
+Xdn9d vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
+Xdn8a vss msb_en msb_en_b bn8 vref vdd vss plate_driver
+Xdn8b vss msb_en msb_en_b bn8 vref vdd vss plate_driver
 Xdn7 vss msb_en msb_en_b bn7 vref vdd vss plate_driver
 Xdn6 vss msb_en msb_en_b bn6 vref vdd vss plate_driver
 Xdn5 vss msb_en msb_en_b bn5 vref vdd vss plate_driver
 Xdns vss msb_en msb_en_b sn vref vdd vss plate_driver
-Xdn4 vss vdd vss bn4 vref vdd vss plate_driver
-Xdn3 vss vdd vss bn3 vref vdd vss plate_driver
+Xdn4a vss vdd vss bn4 vref vdd vss plate_driver
+Xdn4b vss vdd vss bn4 vref vdd vss plate_driver
+Xdn4c vss vdd vss bn4 vref vdd vss plate_driver
+Xdn4d vss vdd vss bn4 vref vdd vss plate_driver
+Xdn3a vss vdd vss bn3 vref vdd vss plate_driver
+Xdn3b vss vdd vss bn3 vref vdd vss plate_driver
 Xdn2 vss vdd vss bn2 vref vdd vss plate_driver
 Xdn1 vss vdd vss bn1 vref vdd vss plate_driver
 Xdn0 vss vdd vss bn0 vref vdd vss plate_driver
@@ -119,6 +130,8 @@ Cwsample sample vss 15f
 Cwsampleb sample_b vss 15f
 Cwen msb_en vss 15f
 Cwenb msb_en_b vss 15f
+Cwen9 bit9_en vss 10f
+Cwen9b bit9_en_b vss 10f
 .ends sar_analog
 
 * The array's wire loads stand apart so that block benches of the array carry the same ones.

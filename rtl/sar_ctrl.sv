@@ -49,9 +49,12 @@ module sar_ctrl (
   end
 
   always_comb begin
-    // The MSB bits hold the last code through tracking, so that the MSB
-    // drivers keep their plates until the analog block lets them go.
-    if (tracking_next)
+    // The whole code holds for the first cycle of tracking, while top_reset
+    // takes X to ground, and the MSB bits hold to the end of tracking, while
+    // their drivers let go. The LSB plates return to VSS from r1.
+    if (tracking_next && cycle_next == 4'd0)
+      dac_next = dac;
+    else if (tracking_next)
       dac_next = {dac[9:5], 5'b0};
     else if (cycle_next == FirstTrial)
       dac_next = 10'b10_0000_0000;

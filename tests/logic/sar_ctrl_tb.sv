@@ -74,6 +74,7 @@ module sar_ctrl_tb;
   logic   ref_valid = 1'b0;
   logic [9:0] ref_data = '0;
   logic [4:0] ref_msb = '0;
+  logic [9:0] ref_held = '0;
   integer published = 0;
   integer conversions = 0;
 
@@ -83,7 +84,9 @@ module sar_ctrl_tb;
   integer seed = 20261;
 
   function automatic logic [9:0] expected_dac(integer cycle, integer code);
-    if (!ref_busy || cycle < 3)
+    if (!ref_busy || cycle == 0)
+      return ref_held;
+    if (cycle < 3)
       return {ref_msb, 5'b0};
     return (10'(code) & ~((10'd1 << (13 - cycle)) - 10'd1)) | (10'd1 << (12 - cycle));
   endfunction
@@ -94,6 +97,7 @@ module sar_ctrl_tb;
     if (ref_valid) begin
       ref_data = 10'(ref_code);
       ref_msb = ref_data[9:5];
+      ref_held = {ref_data[9:1], 1'b1};
       conversions++;
       expected_rises = 10;
       expected_edges = 2;
@@ -151,6 +155,7 @@ module sar_ctrl_tb;
     ref_valid = 1'b0;
     ref_data = '0;
     ref_msb = '0;
+    ref_held = '0;
     #(5.0) check(track === 1 && top_rst === 1 && drive === 0 && comp_clk === 0 &&
                  dac === 0 && data === 0 && valid === 0, "outputs in reset");
     #(20.0) rst_n = 1'b1;
