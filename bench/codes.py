@@ -60,7 +60,8 @@ def deck(env, trim, clock_hz):
     data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
     lines += [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
               *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
-              f".tran 5n {frames[-1] + 2 * period:.12g}"]
+              # The run ends between clock edges: an end that falls on an edge can stop ngspice.
+              f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
     for index in range(len(CODES)):
         at = frames[index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]

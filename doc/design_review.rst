@@ -34,7 +34,7 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - Comparator noise rises 1.5 times from 27 C to 125 C at the fast corner.
      - Serious
      - The comparator is budgeted at 0.40 mV rms at 125 C.
-     - ``comparator_noise`` bench (a .noise estimate) at every corner. Feeding it to the model's SNDR row is not built yet.
+     - ``comparator_noise`` bench (a .noise estimate) at every corner; the ``model`` bench runs the same estimate at its corner and feeds it to the SNDR row.
    * - R5
      - INN = 0 or 1.5 V took YP above the well or the common mode below the comparator's range.
      - Serious
@@ -44,7 +44,7 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - Leakage of 0.5 nA on YP and 10 nA on XP moved the MSB transitions by 0.5 LSB, and the model could not see it.
      - Serious
      - Leakage budgets of 0.15 nA (YP less YN) and 4.6 nA (XP); a droop term in the model.
-     - Not built yet: the droop block simulation and the model's droop input (the model has the term).
+     - Not built yet: the droop block simulation and the model's droop input (the model has the term, which the benches leave at zero).
    * - R7
      - The supply budget left out reference charge and the flip-flops' clock pins.
      - Minor
@@ -54,12 +54,12 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - The CI estimate left out fault reruns.
      - Minor
      - Faults aim at the shortest rows.
-     - ``.ci/run`` prints its elapsed time. The planted faults are not built yet.
+     - ``.ci/run`` prints its elapsed time. The planted faults rerun ``logic``, ``dacstep`` and ``trimsearch``, the shortest benches that catch them.
    * - R9
      - A sign-only binary search always stops on the heavy side of zero (code 7 at +0.16 LSB where code 8 gives -0.06 LSB).
      - Minor
      - The model sets the averaging count, and the search ends by comparing codes t and t + 1.
-     - pytest of the search on synthetic codes whose best code is one above the sign-search result. The ``trimsearch`` row is not built yet.
+     - pytest of the search on synthetic codes whose best code is one above the sign-search result; the ``trimsearch`` row over 20 mismatch seeds at every corner.
    * - R10
      - The first frame after reset published a conversion that never ran.
      - Minor
@@ -73,7 +73,7 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
    * - R12
      - Releasing the plates at r0 drove floating plates to -0.73 V and 2.22 V.
      - Serious
-     - top_reset closes while the MSB and S drivers still hold the code, then they let go, then sample_tg closes; top_reset is at least five times as conductive as the sample_tg bank. As built, the LSB plates return to VSS just before top_reset closes, so that X returns to ground while it floats (see the design notes).
+     - top_reset closes while the drivers still hold the code, then the MSB and S drivers let go, then sample_tg closes; top_reset is at least five times as conductive as the sample_tg bank. As built, the X switch turns on over about 20 ns, the LSB plates return to VSS one cycle later (r1), and at r3 the bit 9 drivers take their plate one delay before the other MSB drivers (see the design notes).
      - ``codes`` prints the lowest voltage and the highest above VDD on YP, YN and every bottom plate; the project's rows ``node_low`` and ``node_high`` hold them within -0.2 V and VDD + 0.2 V. The runs at INN = 0 and 1.5 V are not built yet.
    * - R13
      - A 5 kOhm INN source left 1.07 LSB at 1 MS/s.
@@ -90,6 +90,21 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - Minor
      - abs(INP - INN) above 1.1 V is outside the operating conditions.
      - Not built yet: the datasheet states the condition once it is written; the node figures of R12 at the crossings.
+   * - R16
+     - Review of the built sequence. Bit 9 takes its plate one delay before the other MSB drivers at r3, while their plates float, so bit 9 lifts YP with a weight near 0.74 rather than 0.45. Worked by hand and in a reduced simulation: YP peaks at 1.86 V (INN 0.75 V, INP 0) and 2.08 V (INN 1.5 V, INP 0.75 V), and the top_reset PMOS then drains YP, up to 19 LSB at ff, 125 C, 1.62 V and 49 LSB with INN at 1.5 V.
+     - Serious
+     - Open. Matched enables for both halves of every driver were tried: YP then stayed at its final value at INP = 1.4 V, but rose to 1.93 V at ss_cold with INP = 0, against 1.51 V with bit 9 first, so bit 9 first was kept. The three sign-off corners hold the node rows with INN at 0.75 V; the failing cases lie at the crossings and at INN = 1.5 V.
+     - Not built yet: a sar_analog bench of the r3 edge at ff, 125 C, 1.62 V and tt, 1.62 V with INN = 0.75 V, INP = 0 and INN = 1.5 V, INP = 0.75 V, and codes at INN = 1.5 V (listed in the pending list).
+   * - R17
+     - Review of the built sequence. When sample_tg closes at r0, the INP and INN source resistances split the plates' step, so YP and the INN pin peak near 2.0 V (1 kOhm INN source) to 2.18 V (2 kOhm) with INN at 1.5 V after code 0, and near -0.6 V with INN at 0 after code 1023.
+     - Minor
+     - Open. A slow ramp of the sample_tg gate, like the X switch's, is the proposed fix.
+     - Not built yet: codes with full-scale steps at INN = 0 and 1.5 V, with the node figures (listed in the pending list).
+   * - R18
+     - Review of the built sequence. RST_N clears the code asynchronously as top_reset closes, so a reset during a conversion moves the plates while YP floats (YP near -0.6 V with code 1023 at INN = 0). No result is published.
+     - Minor
+     - Open.
+     - Not built yet: an ngspice run with RST_N asserted in cycle 12 (listed in the pending list).
 
 Switch bench
 ------------

@@ -4,16 +4,28 @@ Failures met while the first cut was built, each with its cause and the fix that
 
 ## Converter
 
-- **LSB plates pushed to -0.62 V at the start of tracking.** In the first codes run at tt the LSB plates that sat at VSS dipped to -0.62 V at r0, and the INN pin fell to 0.26 V. The LSB plates returned to VSS and top_reset closed on the same clock edge, so the 100 Ohm X reset pulled X from about 1 V to ground in 0.3 ns while the plate drivers held the plates. Fix: the LSB plates now follow the code straight to VSS at r0 while X still floats, so X returns to ground by itself, and top_reset closes four kit delay cells later. The MSB and S drivers let go after six and sample_tg closes after eight.
-- **YP pulled to -0.49 V at the start of tracking.** The SAR register cleared every bit at r0, so the MSB drivers, still enabled for six delays, pulled their plates to VSS while YP floated. Fix: the logic holds the MSB bits through tracking and clears only the LSB bits, so the MSB drivers keep their plates until they let go.
-- **LSB plates held at VSS kicked to -0.40 V by their neighbours.** When the LSB plates at VREF fell at r0, X fell 1.1 V in about 0.1 ns and dragged the plates held at VSS with it faster than their NMOS could hold them. Fix: the plate driver turns its output devices on slowly through long-channel stacks (NAND pull-down 0.42/6, NOR pull-up 0.42/8) and off through minimum devices. The edge into a 16-unit plate is then 3 to 5 ns, and a held 16-unit plate moves by about 0.1 V in the driver's edge bench instead of 0.31 V.
-- **YP dragged to -0.28 V at the sampling edge.** The plate drivers' NMOS (2/0.15) pulled the 15 units of bits 8 to 5 and S to ground about 2.5 times faster than the bit 9 PMOS lifted its 16 units, so the floating top plate followed the fast plates below ground before bit 9 caught up. Fix: the output stage is balanced, PMOS 8/0.15 and NMOS 1.4/0.15 (1.1 and 1.3 kOhm at tt, 1.6 and 1.7 kOhm at ss, -40 C, from the switches bench).
+The node excursions at the tracking edges took several attempts. Each was run with the codes bench at tt, or with a short bench of the r0 and r3 edges of sar_analog alone.
+
+- **LSB plates pushed to -0.62 V at the start of tracking.** In the first codes run the LSB plates that sat at VSS dipped to -0.62 V at r0, and the INN pin fell to 0.26 V. The LSB plates returned to VSS and top_reset closed on the same clock edge, so the 100 Ohm X reset pulled X from about 1 V to ground in 0.3 ns while the plate drivers held the plates.
+- **First attempt, LSB plates first.** The LSB plates fell while X floated and top_reset closed four delays later. The plates held at VSS were still kicked to -0.40 V, because X then fell as fast as the falling plates' drivers could pull it. The same run showed YP at -0.49 V, because the SAR register cleared every bit at r0 and the MSB drivers, still enabled, pulled their plates to VSS under the floating YP.
+- **Second attempt, slew-limited drivers.** Long-channel stacks made the plate drivers turn on slowly (3 to 5 ns edges). This was worse: -0.57 V and 0.28 V above VDD, and the first code of the run was 12 LSB off. A plate floats between the fast turn-off and the slow turn-on, and its neighbours push it around. The change was taken back.
+- **Third attempt, the present design.** top_reset closes while every driver still holds the code, and the X switch's gate rises through a 0.42/4 PMOS in about 20 ns, so X falls gently. The logic holds the whole code through the first cycle of tracking and the MSB bits to its end, so the LSB plates return to VSS only at r1, when X is held at ground. In the edge bench at tt the plates stayed within -0.09 V and 1.54 V, and X dipped to -0.22 V at r1.
+- **YP dragged below ground at the sampling edge.** At r3 the plates of the cleared MSB bits fall from the input to VSS while the bit 9 plate moves only a little. The bit 9 plate floated for the inverter delay between the pull-down and pull-up enables and followed YP down, so YP fell to -0.31 V before bit 9 recovered. The output stage was first balanced (PMOS 8/0.15 and NMOS 1.4/0.15, 1.1 and 1.3 kOhm at tt from the switches bench), which was not enough. Fix: the bit 9 drivers take their plate one delay before the other MSB drivers, and the 16-unit and 8-unit groups have four and two drivers, so the big groups settle with one time constant. The codes bench at tt, ss_cold and ff_hot then kept every plate and top plate within -0.16 V and VDD + 0.03 V.
+- **YP above VDD when bit 9 leads (open).** A review of the built sequence found that bit 9 lifts the floating YP too far when the input is near 0 at low supply or INN is near 1.5 V, where the top_reset PMOS then drains YP. Enabling both halves of every driver together through matched gates was tried in the edge bench: YP no longer fell below its final value at INP = 1.4 V, but rose to 1.93 V at ss_cold with INP = 0 (1.51 V with bit 9 first), so it was taken back. The finding stays open in the review table and the pending list.
 - **First switch bench read a constant top_reset resistance.** The bench held the INN terminal of top_reset at 0 V while it swept the other end, so it measured the switch at one bias only. The INN terminal now follows the sweep.
+
+## Comparator
+
+- **SR latch straight on the StrongARM outputs.** The NAND latch loads its two inputs differently in each state, which gave an offset of about 0.45 to 0.5 mV whose sign followed the last decision, and every decision at 0.33 mV after a 1 went wrong. Fix: two minimum inverters on each side give both StrongARM outputs the same load.
+- **No nrd and nrs on the devices.** The operating point of the .noise deck failed and silently fell back to a transient one, in which the held input copies sat near 0 V, so gm read 1000 times low and the noise 20 mV. Fix: nrd = nrs = 0.29/W on every device, the held copies take their bias from sources at the gates, and both comparator decks check the bias first.
+- **First tail of 4/0.15.** It put the pair in strong inversion (about 195 uA a side, gm/Id near 7.5) and gave 0.27 mV of noise at tt and 0.40 mV at ff_hot. Fix: a 1/1 tail in triode. The noise estimate fell to 0.195 and 0.287 mV, and the decision time at ss_cold rose from 1.2 to 8.9 ns against 20 ns.
 
 ## Benches
 
 - **The weights bench took 15 minutes for one corner.** A transient step of 0.2 ns also capped ngspice's largest step, and all 16 trim codes were simulated. Fix: a step of 5 ns leaves the step size to the error control, and only trim codes 0, 1, 2, 4 and 8 are simulated. Each trim bit adds a fixed capacitance to X, so the reciprocal of every weight is linear in the trim bits and the other codes follow by superposition. The superposed table matched a run of all 16 codes to 0.001 LSB in the MSB-transition error at tt. The bench now takes about 70 s.
 - **A looser reltol moved the weights.** With reltol = 1e-3 the MSB-transition steps derived from the weights moved by up to 0.14 LSB, and trtol = 200 broke the sampled measurements. The project keeps reltol = 1e-4.
+
+- **The model bench hid the model package.** With bench/ first on the Python path, bench/model.py was imported in place of the model package. The bench scripts now put the project root first and append bench/.
 
 ## Logic
 
@@ -21,3 +33,5 @@ Failures met while the first cut was built, each with its cause and the fix that
 - **Isolation cells picked by ABC.** The mapper chose two lpflow isolation cells. They are excluded with dont_use, as the kit's own flow does.
 - **No reset at time 0 in d_cosim.** d_cosim passes no event for a level that is already present at t = 0, so an RST_N that starts low only resets the RTL at the first clock edge. The converter benches start RST_N high and pull it low after 5 ns.
 - **EN changed on the clock edge in the testbench.** The RTL passed but the gate netlist sampled the old value. The testbench now changes its inputs 37 ns before the edge.
+- **ORFS merged the phase flip-flops again.** The stock flow runs its own synthesis, which folded track and top_rst as Yosys had. A hook applies the same keep attribute in the flow.
+- **Fast-corner hold slack of 0.1 ns.** With the flow's hold margin of 0.1 ns the routed block met hold at the fast corner by 0.1001 ns. The margin is now 0.25 ns, which leaves 0.25 ns.
