@@ -2,7 +2,6 @@
 tester's search finds on the model of the same corner, and compares the codes with the model."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,10 +11,10 @@ sys.path.append(str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
+import trimsearch  # noqa: E402
 import weights as cdac_weights  # noqa: E402
 from model.converter import Converter, ideal_code, lsb_volts  # noqa: E402
 from model.fit import fit_offset_gain  # noqa: E402
-from model.trim import averaging_count, search_trim, trim_steps_lsb  # noqa: E402
 from model.weights import parse_weights  # noqa: E402
 
 INN = 0.75
@@ -32,12 +31,8 @@ KIT_VVP = Path(harness.ROOT, "build/logic/sar_ctrl.vvp")
 def trim_code(table, seed):
     """The tester's search on the model of this corner."""
     weights = parse_weights(table)
-    converter = Converter(weights)
-    noise_lsb = converter.input_noise_lsb(NOISE_V, 0)
-    count = averaging_count(noise_lsb, 0.125, float(np.min(trim_steps_lsb(weights))))
-    rng = np.random.default_rng(seed)
-    search = search_trim(converter.convert_function(noise_v=NOISE_V, rng=rng), count)
-    return weights, search.code
+    found, _, _ = trimsearch.search(Converter(weights), NOISE_V, 0.0, np.random.default_rng(seed))
+    return weights, found.code
 
 
 def deck(env, trim, clock_hz):

@@ -40,7 +40,9 @@ def noise_deck(env, text):
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
     if not any(line.strip().lower() == ".control" for line in body):
         raise harness.BenchError(f"{NOISE_DECK} has no control section")
-    return "\n".join([harness.deck_head(env, lines[0]), *body, ".end", ""])
+    # The estimate is taken on the nominal devices: under mismatch an offset of several mV swamps
+    # the deck's 1 mV gain transient and the estimate goes wrong by a factor of five.
+    return "\n".join([harness.deck_head(env, lines[0]), ".param MC_MM_SWITCH=0", *body, ".end", ""])
 
 
 def noise_figure(values):
@@ -68,10 +70,19 @@ def sampling_noise_v(temp_c, input_gain, capacitance=TOP_PLATE):
 
 # TESTER'S SEARCH
 
+def smallest_trim_step_lsb(weights):
+    """The smallest change of weight error between neighbouring trim codes, whatever its sign, so that
+    a bank whose steps are out of order is still measured rather than refused."""
+    step = float(np.min(np.abs(trim_steps_lsb(weights))))
+    if step < 0.01:
+        raise harness.BenchError(f"two neighbouring trim codes differ by only {step:.4f} LSB")
+    return step
+
+
 def search(converter, noise_v, sample_noise_v, rng, offset_v=0.0):
     """The averaging count that the model sets from the noise, then the search at that count."""
     noise_lsb = converter.input_noise_lsb(noise_v, sample_noise_v, TRIM_CODES // 2)
-    count = averaging_count(noise_lsb, WIDTH_STEP_LSB, float(np.min(trim_steps_lsb(converter.weights))))
+    count = averaging_count(noise_lsb, WIDTH_STEP_LSB, smallest_trim_step_lsb(converter.weights))
     convert = converter.convert_function(offset_v=offset_v, noise_v=noise_v, rng=rng, sample_noise_v=sample_noise_v)
     return search_trim(convert, count, step_lsb=WIDTH_STEP_LSB), count, noise_lsb
 

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 import re
@@ -152,6 +153,8 @@ def test_noise_deck_keeps_the_comparator_noise_method():
     assert '.include "header.spice"' in text and '.include "cells.spice"' in text
     assert len(re.findall(r"(?mi)^\.end\s*$", text)) == 1
     assert "print noise_uv_rms" in text
+    # nominal devices, after the header that may switch mismatch on
+    assert text.index(".param MC_MM_SWITCH=0") > text.index('.include "header.spice"')
     with pytest.raises(harness.BenchError, match="title"):
         trimsearch.noise_deck(ENV, "* no title\n.control\n.endc\n.end\n")
     with pytest.raises(harness.BenchError, match="control"):
@@ -251,3 +254,16 @@ def test_midscale_offset_out_of_range_fails():
     converter = Converter(weights_from_capacitors(nominal_capacitors()))
     with pytest.raises(ValueError, match="64 LSB"):
         model_bench.midscale_offset_lsb(converter, 8, 0.2)
+
+
+def test_smallest_trim_step_takes_either_sign():
+    weights = weights_from_capacitors(nominal_capacitors())
+    nominal = trimsearch.smallest_trim_step_lsb(weights)
+    assert 0.19 < nominal < 0.21
+    reversed_bank = dataclasses.replace(nominal_capacitors(), trim=tuple(reversed(nominal_capacitors().trim)))
+    # TRIM[0] on the 2-unit capacitor: steps of +2, -1, -2.5 and -3.25 units, the smallest 1 unit
+    step = trimsearch.smallest_trim_step_lsb(weights_from_capacitors(reversed_bank))
+    assert 0.7 < step < 1.0
+    flat = dataclasses.replace(nominal_capacitors(), trim=(0.0, 0.0, 0.0, 0.0))
+    with pytest.raises(harness.BenchError, match="neighbouring trim codes"):
+        trimsearch.smallest_trim_step_lsb(weights_from_capacitors(flat))

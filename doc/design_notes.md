@@ -25,6 +25,7 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 - **The weights bench took 15 minutes for one corner.** A transient step of 0.2 ns also capped ngspice's largest step, and all 16 trim codes were simulated. Fix: a step of 5 ns leaves the step size to the error control, and only trim codes 0, 1, 2, 4 and 8 are simulated. Each trim bit adds a fixed capacitance to X, so the reciprocal of every weight is linear in the trim bits and the other codes follow by superposition. The superposed table matched a run of all 16 codes to 0.001 LSB in the MSB-transition error at tt. The bench now takes about 70 s.
 - **A looser reltol moved the weights.** With reltol = 1e-3 the MSB-transition steps derived from the weights moved by up to 0.14 LSB, and trtol = 200 broke the sampled measurements. The project keeps reltol = 1e-4.
 
+- **The comparator noise estimate failed under mismatch.** In the first whole sign-off run one sample of 60 (ss_cold, seed 17) gave 54.4 dB of SNDR, because the noise deck, run with the sample's mismatch, read 776 uV: the mismatch offset swamped its 1 mV gain transient, and the window and gain came out at 0.19 ns and 0.62. The noise deck now runs on the nominal devices (the mismatch switch is set to 0 after the header), which gives 135 uV for that sample, and the 20 seeds at ss_cold then gave 59.7 to 60.4 dB.
 - **The model bench hid the model package.** With bench/ first on the Python path, bench/model.py was imported in place of the model package. The bench scripts now put the project root first and append bench/.
 
 ## Logic
