@@ -55,7 +55,7 @@ module sar_ctrl (
     if (tracking_next && cycle_next == 4'd0)
       dac_next = dac;
     else if (tracking_next)
-      dac_next = {dac[9:5], 5'b0};
+      dac_next = dac & 10'b11111_00000;
     else if (cycle_next == FirstTrial)
       dac_next = 10'b10_0000_0000;
     else
