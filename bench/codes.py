@@ -110,6 +110,7 @@ def main():
                "node_low_v": low, "node_over_vdd_v": over, "trim_code": trim,
                "front_offset_mv": front_offset * 1e3,
                "offset_lsb": fit.offset, "gain": fit.gain}
+    figures |= {f"{edge}_{node}_v": values[f"{edge}_{node}"] for node in NODES for edge in ("low", "high")}
     figures |= {f"code_{index}": code for index, code in enumerate(measured)}
     figures |= {f"model_code_{index}": code for index, code in enumerate(model)}
     harness.report(figures)

@@ -12,10 +12,11 @@ MSB array and a five-bit LSB array of 31 units of 50 fF with no termination unit
 bridge capacitor drawn 6% above its ideal value. A four-bit bank of switched capacitors (0.25,
 0.5, 1 and 2 units) on the LSB-array node lowers the LSB array's weight in steps of about
 0.25 LSB (scale-down trim). A production tester sets the TRIM pins from the converter's own
-codes, by the search in `model/trim.py`.
+codes, by the search in `model/trim.py`. The plate drivers are repeated in proportion to their
+plates (four on each 16-unit group, two on each 8-unit group), so each side has 19.
 
 ```
- INP ── sample_tg x6 ──┐                    VREF ── plate_driver x11 ──┐
+ INP ── sample_tg x6 ──┐                    VREF ── plate_driver x19 ──┐
                        v                                               v
      ┌── P: MSB 16 8 4 2 1, S ── YP ── Cb ── XP ── LSB 16 8 4 2 1, trim 2 1 1/2 1/4 ── trim_switch x4 ── TRIM[3:0]
      │    top_reset: YP to INN, XP to VSS  │
@@ -56,7 +57,7 @@ rows run 20 fixed mismatch seeds at each corner.
 | The same at 1 MS/s (stretch) | 2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | codes_1msps, schematic |
 | Model codes against transistor codes | 1 LSB | 0 | 0 | 0 | codes, model against schematic |
 | DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.887 to 0.899 | 1.036 to 1.043 | 0.959 to 0.985 | dacstep, schematic CDAC (not yet extracted) |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF) | 30 uA | 10.8 uA | | | supply, schematic, logic as kit transistors |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF) | 30 uA | 9.3 uA | | | supply, schematic, logic as kit transistors |
 | Trim code against the best code, 20 seeds | 1 step | 0 to 1 | 0 to 1 | 0 | trimsearch, model from block simulations |
 | SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.2 dB | model, with .noise estimates |
 | Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.48 LSB | 0.50 LSB | 0.55 LSB | model |
@@ -67,7 +68,7 @@ rows run 20 fixed mismatch seeds at each corner.
 | Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.57 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
 
 The codes benches convert inputs placed at the middle of a code, and every code landed on its
-ideal value less a constant offset of 1 to 3 LSB, so the residual after offset and gain removal is
+ideal code less a constant of 0 to 2 codes, so the residual after offset and gain removal is
 zero. The model's offset row leaves out the 1 to 2.6 mV that the switches and the array add at
 the comparator (the codes bench measures it, the block deck of the model bench does not see it).
 The comparator and sampling noise in the SNDR row are estimates from .noise (ngspice has no
