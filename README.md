@@ -100,7 +100,7 @@ sign-off as CI does (`.ci/run`).
 |---|---|
 | circuit/ | hand-written SPICE subcircuits, one block a file; `cdac_array.spice` is written by `make_cdac_array.py` |
 | rtl/ | the SAR logic in SystemVerilog |
-| flow/ | synthesis of the logic to kit cells and its SPICE netlist |
+| flow/ | synthesis of the logic to kit cells and its SPICE netlist, and the stock OpenROAD flow of the logic |
 | bench/ | ngspice decks and the bench scripts that signoff runs |
 | model/ | the Python model, the tester's trim search and the offset and gain fit |
 | tests/ | pytest tests, the logic testbenches, test inputs in tests/cases/ and planted faults in tests/faults/ |
