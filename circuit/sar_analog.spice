@@ -5,7 +5,7 @@
 * At r0 top_reset closes while every driver still holds the code; the MSB and S drivers let go
 * two gate delays later, and sample_tg closes after four. The LSB plates stay at the code until
 * r1, by which time top_reset holds X at ground. At r3 top_reset opens first, then sample_tg,
-* and the drivers take over after four delays.
+* and the drivers take over after three delays (bit 9) and four (the rest).
 * buf_8 and inv_8 for about 0.5 pF of switch gates
 Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
 Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8

@@ -14,6 +14,7 @@ XMX x x_gate vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4
 * 0.42/4: about 2 uA into 25 fF of switch gate
 XMXR x_gate vss rst vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
+* minimum: empties the 25 fF gate in well under a nanosecond
 XMXF x_gate rst_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.69 nrs=0.69 sa=0 sb=0 sd=0
 .ends top_reset
