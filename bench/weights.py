@@ -7,12 +7,12 @@ from pathlib import Path
 sys.path.append(str(Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
+from block_weights import MEASURED, superpose  # noqa: E402
 
 INN = 0.75
 INP_A, INP_B = 0.25, 0.5      # keeps YP between 0.3 and 1.0 V during the bit steps
 TRACK, SETTLE, STEP = 120e-9, 30e-9, 30e-9
 BITS = range(9, -1, -1)
-MEASURED = [0, 1, 2, 4, 8]     # no trim and each trim bit alone
 FIRST = 2 * (TRACK + 2 * SETTLE) + 20 * STEP
 OTHER = TRACK + 2 * SETTLE + 12 * STEP
 
@@ -87,11 +87,8 @@ def step_weight(values, bit, code):
 
 
 def weights(values):
-    """w_j = dY/dV of each bit's plate, and ws from the total sampled weight less the MSB bits.
-
-    Each trim bit adds a fixed capacitance to X, on or off, and 1/w of every group is linear
-    in the capacitance of X (to first order for the MSB groups, whose weights move by 1e-4),
-    so the codes that were not simulated follow from the single-bit ones by superposition."""
+    """w_j = dY/dV of each bit's plate, and ws from the total sampled weight less the MSB bits,
+    for the simulated trim codes; the others follow by superposition."""
     first = {bit: step_weight(values, bit, 0) for bit in BITS}
     sampled = -(values["yp_a_0"] - values["yp_b_0"]) / (values["inp_a_0"] - values["inp_b_0"])
     first["s"] = sampled - sum(first[bit] for bit in range(5, 10))
@@ -100,14 +97,7 @@ def weights(values):
         scale = step_weight(values, 5, code) / first[5]
         measured[code] = ([first[bit] * scale for bit in range(9, 5, -1)]
                           + [step_weight(values, bit, code) for bit in range(5, -1, -1)] + [first["s"] * scale])
-    table = []
-    for code in range(16):
-        inverse = [1 / weight for weight in measured[0]]
-        for bit in range(4):
-            if code >> bit & 1:
-                inverse = [total + 1 / one - 1 / none for total, one, none in zip(inverse, measured[1 << bit], measured[0])]
-        table.append([1 / value for value in inverse])
-    return table
+    return superpose(measured)
 
 
 def measure(env):

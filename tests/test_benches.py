@@ -173,6 +173,7 @@ def test_weights_deck_measures_what_the_table_reads():
         if name.startswith("y_on_"):
             values[name] = 1.1
     values["inp_b_0"] = 0.5
+    values["yp_a_0"] = 0.5
     assert len(weights.weights(values)) == 16
     assert {"offset_yp", "offset_yn"} <= names
 

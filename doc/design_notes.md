@@ -18,7 +18,7 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 
 - **SR latch straight on the StrongARM outputs.** The NAND latch loads its two inputs differently in each state, which gave an offset of about 0.45 to 0.5 mV whose sign followed the last decision, and every decision at 0.33 mV after a 1 went wrong. Fix: two minimum inverters on each side give both StrongARM outputs the same load.
 - **No nrd and nrs on the devices.** The operating point of the .noise deck failed and silently fell back to a transient one, in which the held input copies sat near 0 V, so gm read 1000 times low and the noise 20 mV. Fix: nrd = nrs = 0.29/W on every device, the held copies take their bias from sources at the gates, and both comparator decks check the bias first.
-- **First tail of 4/0.15.** It put the pair in strong inversion (about 195 uA a side, gm/Id near 7.5) and gave 0.27 mV of noise at tt and 0.40 mV at ff_hot. Fix: a 1/1 tail in triode. The noise estimate fell to 0.195 and 0.287 mV, and the decision time at ss_cold rose from 1.2 to 8.9 ns against 20 ns.
+- **First tail of 4/0.15.** It put the pair in strong inversion (about 195 uA a side, gm/Id near 7.5) and gave 0.27 mV of noise at tt and 0.40 mV at ff_hot. Fix: a 1/1 tail in triode. The noise estimate (comparator_noise bench, schematic) fell to 0.195 and 0.287 mV, and the decision time at ss_cold rose from 1.2 to 8.9 ns against 20 ns.
 
 ## Benches
 
@@ -26,6 +26,8 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 - **A looser reltol moved the weights.** With reltol = 1e-3 the MSB-transition steps derived from the weights moved by up to 0.14 LSB, and trtol = 200 broke the sampled measurements. The project keeps reltol = 1e-4.
 
 - **The comparator noise estimate failed under mismatch.** In the first whole sign-off run one sample of 60 (ss_cold, seed 17) gave 54.4 dB of SNDR, because the noise deck, run with the sample's mismatch, read 776 uV: the mismatch offset swamped its 1 mV gain transient, and the window and gain came out at 0.19 ns and 0.62. The noise deck now runs on the nominal devices (the mismatch switch is set to 0 after the header), which gives 135 uV for that sample, and the 20 seeds at ss_cold then gave 59.7 to 60.4 dB.
+- **The 1 MS/s run stopped on its last time point.** The codes bench at 13 MHz ended exactly on a clock edge, and ngspice stopped there with "timestep too small". The converter runs now end between clock edges.
+- **The trim search refused a bank whose steps are out of order.** With the trim bus wired in reverse (the planted fault), the steps between neighbouring trim codes change sign, and the averaging count was taken from the smallest signed step, which was negative, so the bench crashed instead of reporting a wrong code. The count now takes the smallest step of either sign, and the fault is reported as a code 13 steps from the best.
 - **The model bench hid the model package.** With bench/ first on the Python path, bench/model.py was imported in place of the model package. The bench scripts now put the project root first and append bench/.
 
 ## Logic
