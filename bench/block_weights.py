@@ -104,8 +104,8 @@ def deck(env):
     ports = " ".join(f"y{side} x{side} " + " ".join(f"b{side}{bit}" for bit in BITS) + f" s{side} "
                      + " ".join(f"t{side}{bit}" for bit in range(3, -1, -1)) for side in SIDES)
     lines += ["", f"Xarray {ports} 0 cdac_array", f"Xwires {ports} 0 cdac_wires"]
+    lines.append("Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates")
     for side in SIDES:
-        lines.append(f"Xreset_{side} y{side} x{side} inn rst rst_b vdd 0 top_reset")
         lines += [f"Xtrim_{side}{bit} t{side}{bit} trim{bit} 0 trim_switch" for bit in range(3, -1, -1)]
     # Held in reset, the comparator loads the top plates as it does between decisions.
     lines += ["Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "",

@@ -69,7 +69,6 @@ Xdp3b d3 vdd vss bp3 vref vdd vss plate_driver
 Xdp2 d2 vdd vss bp2 vref vdd vss plate_driver
 Xdp1 d1 vdd vss bp1 vref vdd vss plate_driver
 Xdp0 d0 vdd vss bp0 vref vdd vss plate_driver
-Xrp yp xp inn rst rst_b vdd vss top_reset
 Xwp3 tp3 trim3 vss trim_switch
 Xwp2 tp2 trim2 vss trim_switch
 Xwp1 tp1 trim1 vss trim_switch
@@ -102,11 +101,13 @@ Xdn3b vss vdd vss bn3 vref vdd vss plate_driver
 Xdn2 vss vdd vss bn2 vref vdd vss plate_driver
 Xdn1 vss vdd vss bn1 vref vdd vss plate_driver
 Xdn0 vss vdd vss bn0 vref vdd vss plate_driver
-Xrn yn xn inn rst rst_b vdd vss top_reset
 Xwn3 tn3 trim3 vss trim_switch
 Xwn2 tn2 trim2 vss trim_switch
 Xwn1 tn1 trim1 vss trim_switch
 Xwn0 tn0 trim0 vss trim_switch
+
+* TOP PLATES
+Xtop yp xp yn xn inn rst rst_b vdd vss top_plates
 
 * ARRAY
 Xarray yp xp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sp tp3 tp2 tp1 tp0
@@ -175,3 +176,10 @@ Cwtn2 tn2 vss 2f
 Cwtn1 tn1 vss 1f
 Cwtn0 tn0 vss 1f
 .ends cdac_wires
+
+* Both top_reset switches and what serves them, so that block benches of the array reset its top
+* plates as the converter does.
+.subckt top_plates yp xp yn xn inn rst rst_b vdd vss
+Xrp yp xp inn rst rst_b vdd vss top_reset
+Xrn yn xn inn rst rst_b vdd vss top_reset
+.ends top_plates
