@@ -35,7 +35,7 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
 | CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s) |
 | RST_N | in | VDD logic | asynchronous reset, active low, holds the tracking state |
-| EN | in | VDD logic | converts back to back while high |
+| EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds tracking |
 | TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
 | DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |
 | VALID | out | VDD logic | high for one cycle after each completed conversion |
