@@ -5,8 +5,8 @@ from pathlib import Path
 UNIT = "W=4.85 L=4.85"        # (4.85 + 0.15)^2 um2 x 2 fF/um2 = 50 fF
 HALF = "W=4.85 L=2.35"        # 25 fF
 QUARTER = "W=2.35 L=2.35"     # 12.5 fF
-BRIDGE = "W=4.85 L=5.355"     # 55.05 fF = 1.06 (50 fF + 60 fF / 31)
-DUMMIES = 52                  # outer ring of a 14 x 14 grid
+BRIDGE = "W=4.85 L=4.85"
+DUMMIES = 58                  # outer ring of a 14 x 14 grid and three spare cells a side
 
 MSB = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1}
 LSB = {4: 16, 3: 8, 2: 4, 1: 2, 0: 1}

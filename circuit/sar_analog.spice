@@ -138,43 +138,44 @@ Cwen9b bit9_en_b vss 10f
 * The array's wire loads stand apart so that block benches of the array carry the same ones.
 .subckt cdac_wires yp xp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sp tp3 tp2 tp1 tp0
 + yn xn bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 sn tn3 tn2 tn1 tn0 vss
-* Top plates: routing under the grounded shield to the comparator and top_reset.
-Cwyp yp vss 60f
-Cwyn yn vss 60f
-* LSB-array nodes: routing to 31 units, the bridge and the trim bank.
-Cwxp xp vss 35f
-Cwxn xn vss 35f
-* Bottom plates: 2 fF a unit of MIM bottom plate and strap, plus 5 fF to the switches.
-Cwbp9 bp9 vss 37f
-Cwbp8 bp8 vss 21f
-Cwbp7 bp7 vss 13f
-Cwbp6 bp6 vss 9f
-Cwbp5 bp5 vss 7f
-Cwsp sp vss 7f
-Cwbp4 bp4 vss 37f
-Cwbp3 bp3 vss 21f
-Cwbp2 bp2 vss 13f
-Cwbp1 bp1 vss 9f
-Cwbp0 bp0 vss 7f
-Cwtp3 tp3 vss 4f
-Cwtp2 tp2 vss 2f
-Cwtp1 tp1 vss 1f
-Cwtp0 tp0 vss 1f
-Cwbn9 bn9 vss 37f
-Cwbn8 bn8 vss 21f
-Cwbn7 bn7 vss 13f
-Cwbn6 bn6 vss 9f
-Cwbn5 bn5 vss 7f
-Cwsn sn vss 7f
-Cwbn4 bn4 vss 37f
-Cwbn3 bn3 vss 21f
-Cwbn2 bn2 vss 13f
-Cwbn1 bn1 vss 9f
-Cwbn0 bn0 vss 7f
-Cwtn3 tn3 vss 4f
-Cwtn2 tn2 vss 2f
-Cwtn1 tn1 vss 1f
-Cwtn0 tn0 vss 1f
+* Only the wiring outside the drawn array stays here; the extracted array carries its own.
+* Top plates: from the array's edge to the comparator and top_reset, under the grounded shield.
+Cwyp yp vss 20f
+Cwyn yn vss 20f
+* LSB-array nodes: from the array's edge to the X reset switch.
+Cwxp xp vss 5f
+Cwxn xn vss 5f
+* Bottom plates: from the array's edge to the drivers and switches.
+Cwbp9 bp9 vss 5f
+Cwbp8 bp8 vss 5f
+Cwbp7 bp7 vss 5f
+Cwbp6 bp6 vss 5f
+Cwbp5 bp5 vss 5f
+Cwsp sp vss 5f
+Cwbp4 bp4 vss 5f
+Cwbp3 bp3 vss 5f
+Cwbp2 bp2 vss 5f
+Cwbp1 bp1 vss 5f
+Cwbp0 bp0 vss 5f
+Cwtp3 tp3 vss 3f
+Cwtp2 tp2 vss 3f
+Cwtp1 tp1 vss 3f
+Cwtp0 tp0 vss 3f
+Cwbn9 bn9 vss 5f
+Cwbn8 bn8 vss 5f
+Cwbn7 bn7 vss 5f
+Cwbn6 bn6 vss 5f
+Cwbn5 bn5 vss 5f
+Cwsn sn vss 5f
+Cwbn4 bn4 vss 5f
+Cwbn3 bn3 vss 5f
+Cwbn2 bn2 vss 5f
+Cwbn1 bn1 vss 5f
+Cwbn0 bn0 vss 5f
+Cwtn3 tn3 vss 3f
+Cwtn2 tn2 vss 3f
+Cwtn1 tn1 vss 3f
+Cwtn0 tn0 vss 3f
 .ends cdac_wires
 
 * Both top_reset switches and what serves them, so that block benches of the array reset its top
