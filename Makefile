@@ -1,9 +1,12 @@
 CONFIG := signoff/giasplitsar.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all logic cdac typ corners dacstep supply model trimsearch switches comparator flow test signoff layout datasheet clean
+.PHONY: all logic cdac mag plot typ corners dacstep supply model trimsearch switches comparator flow test signoff layout datasheet clean
 
-all: logic cdac
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
+
+all: logic cdac mag
 
 logic:
 	bash flow/build_logic.sh
@@ -11,6 +14,19 @@ logic:
 cdac:
 	python3 circuit/make_cdac_array.py
 	git diff --exit-code circuit/cdac_array.spice
+
+# LAYOUT
+mag: cdac
+	rm -f build/layout/cdac_array.mag
+	$(MAGIC) layout/cdac_array.tcl
+	test -s build/layout/cdac_array.mag
+
+layout: mag
+	signoff run signoff/cdac_array.toml
+	$(SIM) dacstep --corner tt
+
+plot: mag
+	$(PYTHON_EXE) layout/plot_cdac_array.py
 
 # CONVERTER ON TRANSISTORS
 typ: logic
@@ -52,7 +68,7 @@ signoff: logic
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # NOT BUILT YET
-layout datasheet:
+datasheet:
 	@echo "make $@: not built yet (see signoff/pending)" >&2; exit 1
 
 clean:

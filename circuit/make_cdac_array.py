@@ -3,8 +3,12 @@
 from pathlib import Path
 
 UNIT = "W=4.85 L=4.85"        # (4.85 + 0.15)^2 um2 x 2 fF/um2 = 50 fF
-HALF = "W=4.85 L=2.35"        # 25 fF
-QUARTER = "W=2.35 L=2.35"     # 12.5 fF
+# An off trim bit leaves its capacitor in series with the 20 to 25 fF on its floating bottom plate,
+# so bits 2, 1 and 0 are drawn larger than 1, 1/2 and 1/4 unit to switch 1/2, 1/4 and 1/8 of
+# what bit 3 (two units) switches.
+TRIM2 = "W=5.54 L=4.85"       # 57 fF, switches about 41 fF
+TRIM1 = "W=3.96 L=3.96"       # 34 fF, switches about 21 fF
+TRIM0 = "W=3.09 L=3.09"       # 21 fF, switches about 10 fF
 BRIDGE = "W=4.85 L=4.85"
 DUMMIES = 58                  # outer ring of a 14 x 14 grid and three spare cells a side
 
@@ -22,12 +26,12 @@ def side(name):
         lines += [f"XC{name}{bit}_{unit} {x} b{name}{bit} sky130_fd_pr__cap_mim_m3_1 {UNIT}" for unit in range(units)]
     lines += ["* Bridge, bottom plate on X so that its parasitic joins the trimmed node",
               f"XC{name}b {y} {x} sky130_fd_pr__cap_mim_m3_1 {BRIDGE}",
-              "* Trim bank of 2, 1, 0.5 and 0.25 units",
+              "* Trim bank",
               f"XC{name}t3_0 {x} t{name}3 sky130_fd_pr__cap_mim_m3_1 {UNIT}",
               f"XC{name}t3_1 {x} t{name}3 sky130_fd_pr__cap_mim_m3_1 {UNIT}",
-              f"XC{name}t2 {x} t{name}2 sky130_fd_pr__cap_mim_m3_1 {UNIT}",
-              f"XC{name}t1 {x} t{name}1 sky130_fd_pr__cap_mim_m3_1 {HALF}",
-              f"XC{name}t0 {x} t{name}0 sky130_fd_pr__cap_mim_m3_1 {QUARTER}", ""]
+              f"XC{name}t2 {x} t{name}2 sky130_fd_pr__cap_mim_m3_1 {TRIM2}",
+              f"XC{name}t1 {x} t{name}1 sky130_fd_pr__cap_mim_m3_1 {TRIM1}",
+              f"XC{name}t0 {x} t{name}0 sky130_fd_pr__cap_mim_m3_1 {TRIM0}", ""]
     return lines
 
 

@@ -1,6 +1,6 @@
 # Run from the project root:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/cdac_array.tcl
-# Writes build/layout/cdac_array.mag.
+# Writes build/layout/cdac_array.mag, and a GDS copy beside it for the plot.
 
 # GRID
 # 14 x 14 cells at 8 um: the outer ring holds dummies, the 12 x 12 inside both sides.
@@ -33,13 +33,17 @@ set p_rows {
     11 {4 3 4 2 4 3 4 1 4 3 4 0} {}
 }
 
-# Bridge size from the schematic, drawn with its W along x as Magic extracts it.
+# Bridge and trim sizes from the schematic, drawn with W along x as Magic extracts it.
 set netlist [open circuit/cdac_array.spice]
-if {![regexp {XCpb yp xp sky130_fd_pr__cap_mim_m3_1 W=([0-9.]+) L=([0-9.]+)} [read $netlist] -> bridge_width bridge_length]} {
-    error "no bridge in circuit/cdac_array.spice"
-}
+set schematic [read $netlist]
 close $netlist
-if {$bridge_length != $unit} { error "the bridge must be one unit long, not $bridge_length um" }
+foreach code {B T2 T1 T0} instance {XCpb XCpt2 XCpt1 XCpt0} {
+    if {![regexp "$instance \\S+ \\S+ sky130_fd_pr__cap_mim_m3_1 W=(\\S+) L=(\\S+)" $schematic -> w h]} {
+        error "no $instance in circuit/cdac_array.spice"
+    }
+    dict set sizes $code [list $w $h]
+}
+if {[lindex [dict get $sizes B] 1] != $unit} { error "the bridge must be one unit high" }
 
 # Edge trunks on met1, innermost first, under a VSS plane on met3 that keeps the top-plate strips
 # off them; the g trunks are VSS guards beside the trim trunks.
@@ -104,8 +108,7 @@ proc bottom_tab {x0 y0 box track} {
     set right [expr {max($x0 + $tab_right, $plate_right + 0.47)}]
     set bottom [expr {min($ty - 0.2, $y1)}]
     set top [expr {max($ty + 0.2, $y1 + 0.6)}]
-    rect m3 [expr {$right - 0.47}] $bottom $right $top
-    rect m3 $left $y1 $right [expr {$y1 + 0.6}]
+    rect m3 $left $bottom $right $top
     rect via2 [expr {$right - 0.38}] [expr {$ty - 0.14}] [expr {$right - 0.1}] [expr {$ty + 0.14}]
     return [expr {$right - 0.24}]
 }
@@ -198,8 +201,7 @@ foreach side {p n} {
             if {$code eq "D"} {
                 set box [shorted_dummy $x0 $y0]
             } else {
-                set w [expr {$code eq "B" ? $bridge_width : ($code eq "T0" ? 2.35 : $unit)}]
-                set h [expr {$code in {T1 T0} ? 2.35 : $unit}]
+                lassign [expr {[dict exists $sizes $code] ? [dict get $sizes $code] : [list $unit $unit]}] w h
                 set box [capacitor $x0 $y0 $w $h]
             }
             lassign $box x1 y1 x2 y2
@@ -338,6 +340,7 @@ foreach name $order {
 select top cell
 file mkdir build/layout
 save build/layout/cdac_array.mag
+gds write build/layout/cdac_array.gds
 drc catchup
 puts "drc: [drc listall count total]"
 quit -noprompt
