@@ -16,7 +16,7 @@ cdac:
 	git diff --exit-code circuit/cdac_array.spice
 
 # LAYOUT
-mag: cdac
+mag:
 	rm -f build/layout/cdac_array.mag
 	$(MAGIC) layout/cdac_array.tcl
 	test -s build/layout/cdac_array.mag
