@@ -21,7 +21,8 @@ set tab_right 6.92
 
 # Cell codes: MSB bits 9..5, S sampling unit, B bridge, LSB bits 4..0, T trim bits, D dummy.
 # Each MSB unit of a side has a partner of the same bit at the point reflection about the
-# array centre (bit 5 pairs with S), and the trim units sit next to the centre column.
+# array centre (bit 5 pairs with S). The trim units sit inside the ring on the side's own edge,
+# so that their tracks pass under no other plate.
 # A row may name its met2 tracks from the bottom; a trim track then has VSS guards on both
 # sides, because a floating trim plate would otherwise follow its driven neighbours.
 set p_rows {
@@ -124,8 +125,8 @@ proc shorted_dummy {x0 y0} {
     return $box
 }
 
-# Strips in the gaps between rows: a row's Y strip lies just below it, its X strip just above.
-# Where a gap holds both, a VSS guard runs between them.
+# Strips in the gaps between rows: a row's Y strip lies just below it, its X strip just above,
+# with a VSS guard above the X strip.
 proc y_strip_span {y0} { return [list [expr {$y0 + 0.15}] [expr {$y0 + 0.65}]] }
 proc x_strip_span {y0} { return [list [expr {$y0 + 6.75}] [expr {$y0 + 7.25}]] }
 proc guard_span {y0} { return [list [expr {$y0 + 7.55}] [expr {$y0 + 7.85}]] }
