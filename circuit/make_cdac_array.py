@@ -10,9 +10,9 @@ TRIM2 = "W=5.54 L=4.85"       # 57 fF, switches about 41 fF
 TRIM1 = "W=3.96 L=3.96"       # 34 fF, switches about 21 fF
 TRIM0 = "W=3.09 L=3.09"       # 21 fF, switches about 10 fF
 # The drawn array adds 9.7 fF from X to Y beside the bridge, and X carries Cpx = 105 fF (100 fF
-# extracted, 5 fF of wiring to the X reset switch), so a one-unit bridge comes to 59.7 fF, 7% above
-# Cu + Cpx/31 for a unit of 52.4 fF with its fringe.
-BRIDGE = "W=4.85 L=4.85"       # 50 fF; W lies along x in the layout
+# extracted, 5 fF of wiring to the X reset switch). The bridge thus comes to 60.1 fF, 8% above
+# Cu + Cpx/31 for a unit of 52.4 fF with its fringe, which puts the searched trim code near 7.
+BRIDGE = "W=4.89 L=4.85"       # 50.4 fF; W lies along x in the layout
 DUMMIES = 58                  # outer ring of a 14 x 14 grid and three spare cells a side
 
 MSB = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1}
