@@ -48,4 +48,4 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 - **MSB-transition steps spread from 0.45 to 1.18 LSB at zero mean weight error.** The Y strips crossed the bottom-plate trunks and added about 0.15 fF to Y per crossing, which is 0.36% of the one-unit group and counts about 32 times on an LSB plate. The trunks moved to met1 under a VSS met3 plane, the MSB units then matched within 0.08%, and the spread fell to 0.15 LSB.
 - **Bit 8 had 6.5 fF onto X.** The bridge's bottom plate ran as a met2 track beside the BP8 and BP9 tracks. It now rises through via3 straight to the X strip.
 - **DAC step of 0.48 LSB at the searched trim code.** Trim code 7 to 8 jumped by 0.48 LSB. An off trim capacitor sits in series with about 20 fF on its floating bottom plate, so the two-unit bit switched 83 fF while the three smaller bits together switched only 54 fF. The three smaller capacitors were redrawn at 21, 34 and 57 fF, which gives steps of 0.14 to 0.22 LSB a code.
-- **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF so that the bridge and that wiring together sit about 8% above Cu + Cpx/31, and the searched trim code lands between 6 and 9 at the three corners.
+- **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF, so that with that wiring it comes to 60.1 fF, and the searched trim code lands between 6 and 9 at the three corners (dacstep on the extracted array).
