@@ -27,16 +27,10 @@ def plate(side, group):
 
 # TIMING
 
-def offset_times():
-    """Track with every MSB and S plate at INN, then code 512 on both sides."""
-    sample = TRACK
-    return 0.0, sample, sample + DELAY + SETTLE
-
-
 def segment_times(code):
     """Track, sample, drive the MSB and S plates to VSS, then step each group."""
     length = TRACK + DELAY + SETTLE + 2 * STEP * len(GROUPS)
-    start = offset_times()[2] + MEASURED.index(code) * length
+    start = MEASURED.index(code) * length
     sample = start + TRACK
     return start, sample, sample + DELAY + SETTLE, start + length
 
@@ -56,18 +50,9 @@ def deck(env):
     vdd, vref = float(env["vdd"]), float(env["vref"])
     rst = [(0, 1)]
     trim = {bit: [(0, 0)] for bit in range(4)}
-    plates = {(side, group): [(0, INN if group in SAMPLING else 0.0)] for side in SIDES for group in GROUPS}
+    plates = {(side, group): [(0, SAMPLED if group in SAMPLING else 0.0)] for side in SIDES for group in GROUPS}
     saved = {"yp", "yn"}
     measures = []
-
-    # OFFSET SEGMENT
-    start, sample, end = offset_times()
-    rst.append((sample, 0))
-    for side in SIDES:
-        for group in SAMPLING:
-            plates[side, group].append((sample + DELAY, vref if group == "9" else 0.0))
-    measures += [f".meas tran offset_yp find v(yp) at={end - 5e-9:.12g}",
-                 f".meas tran offset_yn find v(yn) at={end - 5e-9:.12g}"]
 
     # WEIGHT SEGMENTS
     for code in MEASURED:
@@ -168,23 +153,21 @@ def superpose(measured):
 
 
 def measure(env):
-    """The weights of both sides as model.weights reads them, and YP - YN at code 512 after
-    sampling INP = INN, which is the offset that the array and its switches add at the comparator."""
+    """The weights of both sides as model.weights reads them."""
     Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     values = harness.run(deck(env), "block_weights", env["dir"])
     weights = {"vref": float(env["vref"]), "corner": env["corner"]}
     for side in SIDES:
         weights[side] = {"w": superpose(measured_weights(values, side))}
-    return weights, _value(values, "offset_yp") - _value(values, "offset_yn")
+    return weights
 
 
 def main():
     env = harness.environment()
-    weights, front_offset = measure(env)
+    weights = measure(env)
     Path(env["dir"], "block_weights.json").write_text(json.dumps(weights, indent=1))
     harness.report({"w9_t0": weights["p"]["w"][0][0], "w4_t0": weights["p"]["w"][0][5],
-                    "ws_t0": weights["p"]["w"][0][10], "w4_n_t0": weights["n"]["w"][0][5],
-                    "front_offset_mv": front_offset * 1e3})
+                    "ws_t0": weights["p"]["w"][0][10], "w4_n_t0": weights["n"]["w"][0][5]})
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""Runs the tester's trim search on the model built from this corner's block simulations, with noise."""
+"""Runs the tester's trim search on the model built from this corner's block simulations, with noise,
+the decision offset of the sample and the droop."""
 
 import math
 import sys
@@ -8,11 +9,9 @@ import numpy as np
 
 sys.path.append(str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-import block_weights  # noqa: E402
 import harness  # noqa: E402
-from model.converter import Converter  # noqa: E402
 from model.trim import averaging_count, best_trim_code, search_trim, trim_steps_lsb, weight_errors_lsb  # noqa: E402
-from model.weights import TRIM_CODES, parse_weights  # noqa: E402
+from model.weights import TRIM_CODES  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 TOP_PLATE = 1.75e-12           # each top plate with its share of the bridge, switches and wiring
@@ -79,11 +78,17 @@ def smallest_trim_step_lsb(weights):
     return step
 
 
-def search(converter, noise_v, sample_noise_v, rng, offset_v=0.0):
+def search(converter, noise_v, sample_noise_v, rng, offset_v=0.0, droop_v=0.0):
     """The averaging count that the model sets from the noise, then the search at that count."""
+    convert = converter.convert_function(offset_v=offset_v, noise_v=noise_v, rng=rng, sample_noise_v=sample_noise_v,
+                                         droop_v=droop_v)
+    return search_with(converter, convert, noise_v, sample_noise_v)
+
+
+def search_with(converter, convert, noise_v, sample_noise_v):
+    """The search on a converter function that already holds its offset, droop and noise."""
     noise_lsb = converter.input_noise_lsb(noise_v, sample_noise_v, TRIM_CODES // 2)
     count = averaging_count(noise_lsb, WIDTH_STEP_LSB, smallest_trim_step_lsb(converter.weights))
-    convert = converter.convert_function(offset_v=offset_v, noise_v=noise_v, rng=rng, sample_noise_v=sample_noise_v)
     return search_trim(convert, count, step_lsb=WIDTH_STEP_LSB), count, noise_lsb
 
 
@@ -96,17 +101,10 @@ def code_figures(code, weights):
 
 
 def main():
+    import model_path
     env = harness.environment()
-    rng = np.random.default_rng(seed(env))
-    table, _ = block_weights.measure(env)
-    weights = parse_weights(table)
-    noise_v = comparator_noise_v(env)
-
-    converter = Converter(weights)
-    sample_noise_v = sampling_noise_v(float(env["temp"]), converter.input_gain(TRIM_CODES // 2))
-    found, count, noise_lsb = search(converter, noise_v, sample_noise_v, rng)
-    harness.report(code_figures(found.code, weights)
-                   | {"averaging_count": count, "comparator_noise_uv": noise_v * 1e6, "input_noise_lsb": noise_lsb})
+    path = model_path.build(env, np.random.default_rng(seed(env)))
+    harness.report(path.figures() | code_figures(path.trim, path.converter.weights))
 
 
 if __name__ == "__main__":

@@ -15,7 +15,11 @@ from model.weights import side_weights
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.append(str(ROOT / "bench"))
 import block_weights  # noqa: E402
+import comparator_offset  # noqa: E402
+import droop  # noqa: E402
+import front_offset  # noqa: E402
 import harness  # noqa: E402
+import model_path  # noqa: E402
 import trimsearch  # noqa: E402
 
 # bench/model.py would shadow the model package under its own name.
@@ -117,10 +121,10 @@ def test_deck_measures_what_the_parser_reads():
     text = block_weights.deck(ENV)
     measured = set(re.findall(r"(?m)^\.meas tran (\w+) ", text))
     needed = set(simulated_values({side: {code: [0.1] * 11 for code in block_weights.MEASURED} for side in "pn"}))
-    assert needed | {"offset_yp", "offset_yn"} == measured
+    assert needed == measured
     assert text.startswith("CDAC weights") and text.rstrip().endswith(".end")
     assert len(re.findall(r"(?m)^Xtrim_[pn]\d ", text)) == 8
-    assert len(re.findall(r"(?m)^Xreset_[pn] ", text)) == 2
+    assert len(re.findall(r"(?m)^Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates$", text)) == 1
 
 
 def test_deck_steps_follow_each_other_inside_their_segment():
@@ -132,7 +136,7 @@ def test_deck_steps_follow_each_other_inside_their_segment():
             on, off = block_weights.step_times(code, group)
             assert first <= on < off and off + block_weights.STEP <= end + 1e-15
             edges.append(on)
-    assert block_weights.segment_times(0)[0] >= block_weights.offset_times()[2]
+    assert block_weights.segment_times(0)[0] >= 0
     assert np.all(np.diff(edges) >= 2 * block_weights.STEP - 1e-15)
 
 
@@ -204,18 +208,20 @@ def test_code_figures_in_both_directions(chosen, steps):
 # OFFSET
 
 def test_threshold_figure():
-    assert model_bench.threshold_figure({"threshold_uv": -2100.0, "bracket_uv": 6.1}) == pytest.approx(-2.1e-3)
+    assert comparator_offset.threshold_figure({"threshold_uv": -2100.0, "bracket_uv": 6.1}) == pytest.approx(-2.1e-3)
     with pytest.raises(harness.BenchError, match="no bracket_uv"):
-        model_bench.threshold_figure({"threshold_uv": 10.0})
+        comparator_offset.threshold_figure({"threshold_uv": 10.0})
     with pytest.raises(harness.BenchError, match="no threshold_uv"):
-        model_bench.threshold_figure({"bracket_uv": 6.0})
+        comparator_offset.threshold_figure({"bracket_uv": 6.0})
     with pytest.raises(harness.BenchError, match="bracket"):
-        model_bench.threshold_figure({"threshold_uv": 10.0, "bracket_uv": 5e3})
+        comparator_offset.threshold_figure({"threshold_uv": 10.0, "bracket_uv": 5e3})
 
 
-def test_offset_deck_bisects_with_checks():
-    text = model_bench.offset_deck(ENV)
+@pytest.mark.parametrize("common", [0.68, 0.82])
+def test_offset_deck_bisects_with_checks(common):
+    text = comparator_offset.offset_deck(ENV, common)
     assert text.startswith("comparator offset") and text.rstrip().endswith(".end")
+    assert f"Vcommon common 0 {common:g}" in text and f"abs(start - {common:g})" in text
     assert "repeat 16" in text and "alterparam offset = $try" in text
     assert "Xcomparator top_p top_n comp_clk q q_b vdd 0 comparator" in text
     assert text.count("quit 1") == 4
@@ -224,7 +230,7 @@ def test_offset_deck_bisects_with_checks():
 def test_array_offset_from_the_weights():
     p_caps = nominal_capacitors()
     equal = Converter(weights_from_capacitors(p_caps))
-    assert model_bench.array_offset_v(equal) == 0.0
+    assert model_path.array_offset_v(equal) == 0.0
 
     weights = weights_from_capacitors(p_caps)
     heavy_n = weights.n.copy()
@@ -232,14 +238,14 @@ def test_array_offset_from_the_weights():
     converter = Converter(parse_weights(weights.to_dict() | {"n": {"w": heavy_n.tolist()}}))
     # The N code 512 puts bit 9 at VREF, which bit 9 also samples at INN against.
     expected = -(weights.p[0, 0] * 0.001) * (1.5 - 0.75)
-    assert model_bench.array_offset_v(converter) == pytest.approx(expected, rel=1e-9)
+    assert model_path.array_offset_v(converter) == pytest.approx(expected, rel=1e-9)
 
 
 def test_decision_offset_signs():
     converter = Converter(weights_from_capacitors(nominal_capacitors()))
-    assert model_bench.decision_offset_v(converter, 1e-3, 0.0) == pytest.approx(-1e-3)
-    assert model_bench.decision_offset_v(converter, 0.0, 0.2e-3) == pytest.approx(-0.2e-3)
-    assert model_bench.decision_offset_v(converter, -1e-3, -0.2e-3) == pytest.approx(1.2e-3)
+    assert model_path.decision_offset_v(converter, 1e-3, 0.0) == pytest.approx(-1e-3)
+    assert model_path.decision_offset_v(converter, 0.0, 0.2e-3) == pytest.approx(-0.2e-3)
+    assert model_path.decision_offset_v(converter, -1e-3, -0.2e-3) == pytest.approx(1.2e-3)
 
 
 @pytest.mark.parametrize("offset_v", [2e-3, -0.7e-3])
@@ -267,3 +273,121 @@ def test_smallest_trim_step_takes_either_sign():
     flat = dataclasses.replace(nominal_capacitors(), trim=(0.0, 0.0, 0.0, 0.0))
     with pytest.raises(harness.BenchError, match="neighbouring trim codes"):
         trimsearch.smallest_trim_step_lsb(weights_from_capacitors(flat))
+
+
+# OFFSET AT EACH INN
+
+def path_with_offsets(offsets_v, droop_v=0.0):
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    zeros = {inn: 0.0 for inn in offsets_v}
+    return model_path.ModelPath(converter, dict(offsets_v), zeros, zeros, 0.2e-3, 0.08e-3, trim=8, droop_v=droop_v)
+
+
+def test_offset_between_levels_is_linear():
+    path = path_with_offsets({0.0: 2e-3, 0.4: -1e-3, 0.75: 0.0, 1.5: 3e-3})
+    assert path.offset_v(0.2) == pytest.approx(0.5e-3)
+    assert path.offset_v(1.125) == pytest.approx(1.5e-3)
+    assert list(path.offset_v([0.0, 1.5])) == pytest.approx([2e-3, 3e-3])
+
+
+def test_offset_outside_the_levels_fails():
+    path = path_with_offsets({0.0: 0.0, 1.5: 0.0})
+    with pytest.raises(ValueError, match="outside"):
+        path.offset_v(1.6)
+
+
+def test_codes_take_the_offset_of_their_own_inn():
+    lsb = lsb_volts(1.5)
+    path = path_with_offsets({0.0: 0.0, 0.75: 0.0, 1.5: 0.0})
+    inn = np.array([0.0, 1.5])
+    inp = inn + np.array([100.5, -100.5]) * lsb
+    plain = path.codes(inp, inn)
+    # A positive decision offset keeps more bits, so the INN = 1.5 V pair reads 4 codes high.
+    shifted = path_with_offsets({0.0: 0.0, 0.75: 0.0, 1.5: 4 * lsb * path.converter.input_gain(8)}).codes(inp, inn)
+    assert shifted[0] == plain[0]
+    assert shifted[1] - plain[1] in (4, 5)
+
+
+def test_decision_offset_removes_the_array_part_at_its_inn():
+    weights = weights_from_capacitors(nominal_capacitors())
+    heavy_n = weights.n.copy()
+    heavy_n[:, 0] *= 1.001
+    converter = Converter(parse_weights(weights.to_dict() | {"n": {"w": heavy_n.tolist()}}))
+    for inn in (0.0, 1.5):
+        array = model_path.array_offset_v(converter, 0, inn)
+        assert model_path.decision_offset_v(converter, 0.0, array, inn) == pytest.approx(0.0, abs=1e-12)
+    assert model_path.array_offset_v(converter, 0, 0.0) != pytest.approx(model_path.array_offset_v(converter, 0, 1.5))
+
+
+def test_common_mode_follows_inn():
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    low, high = model_path.common_mode_v(converter, 0.0), model_path.common_mode_v(converter, 1.5)
+    assert 0.66 < low < 0.70 and 0.80 < high < 0.84
+
+
+def test_midscale_offset_reads_the_droop():
+    converter = Converter(weights_from_capacitors(nominal_capacitors()))
+    # Bit 9 decides the mid-scale transition, at 0.5/9.5 of the conversion's droop.
+    drooped = model_bench.midscale_offset_lsb(converter, 8, 0.0, droop_v=2e-3)
+    assert drooped == pytest.approx(-2e-3 * 0.5 / 9.5 / converter.input_gain(8) / lsb_volts(1.5), rel=1e-3)
+    assert drooped < 0
+
+
+# SAMPLING-EDGE OFFSET
+
+def test_front_offsets_are_read_by_level():
+    values = {"front_offset_0": -3e-3, "front_offset_1": -1e-3, "front_offset_2": 1e-3, "front_offset_3": 12e-3}
+    assert front_offset.offsets(values) == {0.0: -3e-3, 0.4: -1e-3, 0.75: 1e-3, 1.5: 12e-3}
+
+
+def test_front_offset_missing_level_fails():
+    with pytest.raises(harness.BenchError, match="front_offset_3"):
+        front_offset.offsets({"front_offset_0": 0.0, "front_offset_1": 0.0, "front_offset_2": 0.0})
+
+
+def test_front_offset_deck_runs_each_level_on_the_same_devices():
+    text = front_offset.deck(ENV)
+    assert text.startswith("offset of the sampling edge") and text.rstrip().endswith(".end")
+    assert "foreach level 0 0.4 0.75 1.5" in text and "alterparam inn_level = $level" in text
+    assert "Rinn_source inn_source inn 2k" in text and "Rinp_source inp_source inp 1k" in text
+    assert "sar_analog" in text and "quit 1" in text
+    hold, sample, end = front_offset.times()
+    assert 0 < hold < sample < end
+
+
+# DROOP
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_droop_worst_takes_the_largest_magnitude(order):
+    levels = list(droop.LEVELS)[::order]
+    found = dict(zip(levels, [3e-6, -40e-6, 20e-6][::order]))
+    assert droop.worst(found) == (0.75, -40e-6)
+
+
+def test_droop_figures_are_in_microvolts():
+    figures = droop.figures({0.0: 18.9e-6, 0.75: -17e-6, 1.5: -20.5e-6})
+    assert figures["droop_uv"] == pytest.approx(-20.5)
+    assert figures["droop_inn_v"] == 1.5
+    assert figures["droop_inn0_uv"] == pytest.approx(18.9)
+
+
+def test_droop_missing_level_fails():
+    with pytest.raises(harness.BenchError, match="droop_2"):
+        droop.droops({"droop_0": 0.0, "droop_1": 0.0})
+    with pytest.raises(harness.BenchError, match="no droop"):
+        droop.worst({})
+
+
+def test_droop_deck_holds_the_p_side_next_to_a_transition():
+    text = droop.deck(ENV, 5)
+    assert text.startswith("droop of the top plates") and text.rstrip().endswith(".end")
+    assert "foreach level 0 0.75 1.5" in text and "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates" in text
+    assert "Xcomparator yn yp comp_clk q q_b vdd 0 comparator" in text
+    # Code 511 on P: bit 9 falls to ground and every LSB plate rises; code 512 on N.
+    assert re.search(r"(?m)^Vbp9_source .*\{inp_level\} \S+ 0\)$", text)
+    assert re.search(r"(?m)^Vbp0_source .* 1\.5\)$", text) and re.search(r"(?m)^Vbn0_source .* 0\)$", text)
+    assert re.search(r"(?m)^Vbn9_source .* 1\.5\)$", text)
+    # Trim code 5 turns on TRIM[0] and TRIM[2] only.
+    assert "Vtrim0_source trim0_source 0 PWL(0 1.8)" in text and "Vtrim1_source trim1_source 0 PWL(0 0)" in text
+    sample, first, last = droop.times()
+    assert last - sample == pytest.approx(droop.CONVERSION)
