@@ -1,5 +1,5 @@
-"""Converts eight DC inputs back to back on the transistor converter with the trim code that the
-tester's search finds on the model of the same corner, and compares the codes with the model."""
+"""Converts eight DC pairs back to back on the transistor converter with the trim code that the
+tester's search finds on the model of the same corner, and compares the codes with that model."""
 
 import argparse
 import sys
@@ -11,41 +11,49 @@ sys.path.append(str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
+import model_path  # noqa: E402
 import trimsearch  # noqa: E402
-import weights as cdac_weights  # noqa: E402
-from model.converter import Converter, ideal_code, lsb_volts  # noqa: E402
+from model.converter import ideal_code, lsb_volts  # noqa: E402
 from model.fit import fit_offset_gain  # noqa: E402
-from model.weights import parse_weights  # noqa: E402
 
-INN = 0.75
-# Each input lies at the middle of a code and far from the one before it.
-CODES = [60, 960, 200, 820, 340, 680, 470, 560]
-START = 1.45                   # level before the first conversion, far from its input
+# (INN, code whose lower transition the input sits next to, side). Side +1 puts INP a quarter LSB
+# above that transition and -1 a quarter LSB below it, so that an error of half an LSB towards the
+# transition changes the code. Each pair lies far in INP - INN from the one before it.
+PAIRS = ((0.0, 960, +1), (1.5, 60, -1), (0.4, 900, +1), (0.75, 120, -1),
+         (0.0, 600, +1), (1.5, 250, -1), (0.4, 1000, +1), (0.75, 450, -1))
+QUARTER = 0.25
+START = (1.5, 0.8)             # INN and INP before the first conversion, far from its pair
 RESET_CYCLES = 3
 CYCLES = 13
-NOISE_V = 0.30e-3              # comparator noise budget at 27 C, for the tester's averaging
 NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(10)), "sp", "sn"]
 KIT_VVP = Path(harness.ROOT, "build/logic/sar_ctrl.vvp")
 
 
-def trim_code(table, seed):
-    """The tester's search on the model of this corner."""
-    weights = parse_weights(table)
-    found, _, _ = trimsearch.search(Converter(weights), NOISE_V, 0.0, np.random.default_rng(seed))
-    return weights, found.code
+def inputs(vref, pairs=PAIRS):
+    """INP and INN of every pair, in volts."""
+    lsb = lsb_volts(vref)
+    inn = np.array([level for level, _, _ in pairs])
+    inp = inn + np.array([(code - 512 + QUARTER * side) * lsb for _, code, side in pairs])
+    return inp, inn
+
+
+def error_fit(measured, inp, inn, vref):
+    """One offset and gain over every pair against INP - INN, and the error left after it."""
+    return fit_offset_gain(measured, ideal_code(inp, inn, vref))
 
 
 def deck(env, trim, clock_hz):
     vdd, vref = float(env["vdd"]), env["vref"]
     period = 1 / clock_hz
-    lsb = lsb_volts(vref)
     start = (RESET_CYCLES + 0.25) * period                       # r0 of the first conversion
-    frames = [start + index * CYCLES * period for index in range(len(CODES) + 1)]
-    inp = [(0, START)] + [(frames[index] + 2e-9, INN + (code + 0.5 - 512) * lsb) for index, code in enumerate(CODES)]
+    frames = [start + index * CYCLES * period for index in range(len(PAIRS) + 1)]
+    inp_levels, inn_levels = inputs(vref)
+    inp = [(0, START[1])] + [(frames[index] + 2e-9, level) for index, level in enumerate(inp_levels)]
+    inn = [(0, START[0])] + [(frames[index] + 2e-9, level) for index, level in enumerate(inn_levels)]
     lines = [harness.deck_head(env, "eight DC conversions of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
              *stimulus.supplies(vdd, vref),
-             *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", [(0, INN)], "1k"),
+             *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", inn, "2k"),
              *stimulus.clock("clk", clock_hz, vdd, 0.25 * period),
              # d_cosim sees no event at time 0, so reset falls after the start
              *stimulus.logic("rst_n", [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1)], vdd),
@@ -57,7 +65,7 @@ def deck(env, trim, clock_hz):
               *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
               # The run ends between clock edges: an end that falls on an edge can stop ngspice.
               f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
-    for index in range(len(CODES)):
+    for index in range(len(PAIRS)):
         at = frames[index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]
         lines += [f".meas tran data_{index}_{bit} find v(data{bit}) at={at:.12g}" for bit in range(10)]
@@ -69,7 +77,7 @@ def deck(env, trim, clock_hz):
 
 def decode(values, vdd):
     codes = []
-    for index in range(len(CODES)):
+    for index in range(len(PAIRS)):
         if values[f"valid_{index}"] < vdd / 2:
             raise harness.BenchError(f"conversion {index}: VALID was low when its result was due")
         codes.append(sum((values[f"data_{index}_{bit}"] > vdd / 2) << bit for bit in range(10)))
@@ -83,36 +91,38 @@ def node_extremes(values, vdd):
     return low, high - vdd
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--clock", type=float, default=6.5e6, help="clock frequency in Hz")
-    options = parser.parse_args()
-    env = harness.environment()
+def link_logic(env):
+    """d_cosim names the compiled RTL without a path, so the run folder holds a link to it."""
     if not KIT_VVP.exists():
         raise harness.BenchError(f"{KIT_VVP} is missing: build the logic first")
     link = Path(env["dir"], "sar_ctrl.vvp")
     link.unlink(missing_ok=True)
     link.symlink_to(KIT_VVP)
 
-    table, front_offset = cdac_weights.measure(env)
-    weights, trim = trim_code(table, int(env["seed"] or 1))
-    values = harness.run(deck(env, trim, options.clock), "codes", env["dir"])
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--clock", type=float, default=6.5e6, help="clock frequency in Hz")
+    options = parser.parse_args()
+    env = harness.environment()
+    link_logic(env)
+
+    path = model_path.build(env, np.random.default_rng(trimsearch.seed(env)))
+    values = harness.run(deck(env, path.trim, options.clock), "codes", env["dir"])
     vdd = float(env["vdd"])
     measured = decode(values, vdd)
 
-    lsb = lsb_volts(env["vref"])
-    inp = INN + (np.array(CODES) + 0.5 - 512) * lsb
-    fit = fit_offset_gain(measured, ideal_code(inp, INN, env["vref"]))
-    # The comparator adds no offset of its own in a schematic without mismatch.
-    model = Converter(weights).codes(inp, np.full(inp.shape, INN), trim, offset_v=-front_offset)
+    inp, inn = inputs(env["vref"])
+    fit = error_fit(measured, inp, inn, env["vref"])
+    model = path.codes(inp, inn)
     low, over = node_extremes(values, vdd)
     figures = {"max_error_lsb": fit.max_error_lsb, "model_error_lsb": float(np.max(np.abs(model - measured))),
-               "node_low_v": low, "node_over_vdd_v": over, "trim_code": trim,
-               "front_offset_mv": front_offset * 1e3,
-               "offset_lsb": fit.offset, "gain": fit.gain}
+               "node_low_v": low, "node_over_vdd_v": over, "offset_lsb": fit.offset, "gain": fit.gain}
+    figures |= path.figures()
     figures |= {f"{edge}_{node}_v": values[f"{edge}_{node}"] for node in NODES for edge in ("low", "high")}
     figures |= {f"code_{index}": code for index, code in enumerate(measured)}
     figures |= {f"model_code_{index}": code for index, code in enumerate(model)}
+    figures |= {f"error_{index}_lsb": error for index, error in enumerate(fit.residuals)}
     harness.report(figures)
 
 

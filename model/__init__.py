@@ -1,5 +1,5 @@
 from .converter import Converter, ideal_code, lsb_volts
-from .dynamic import Linearity, linearity, ramp_input, sine_input, sndr_db
+from .dynamic import Linearity, harmonic_bin, harmonics_dbc, linearity, ramp_input, sine_input, sndr_db
 from .fit import LineFit, fit_offset_gain
 from .trim import (TrimSearch, averaging_count, best_trim_code, converter_offset_lsb, mean_msb_width,
                    msb_code_widths, msb_steps_lsb, search_trim, trim_steps_lsb, weight_errors_lsb,

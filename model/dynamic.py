@@ -84,3 +84,31 @@ def linearity(codes):
     inl = np.concatenate([[0.0], np.cumsum(dnl)])
     return Linearity(dnl, inl, float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))),
                      int(np.sum(inner == 0)))
+
+
+# HARMONICS
+
+def harmonic_bin(order, cycles, points):
+    """FFT bin of a harmonic of a coherent tone, folded into 0..points/2."""
+    folded = order * cycles % points
+    return min(folded, points - folded)
+
+
+def harmonics_dbc(codes, cycles, orders=(2, 3, 4, 5)):
+    """Power of each harmonic against the tone, in dBc, for a coherent record without a window.
+
+    A harmonic that folds onto DC or onto the tone cannot be told apart and is refused."""
+    codes = np.asarray(codes, dtype=float)
+    if codes.ndim != 1 or not np.all(np.isfinite(codes)):
+        raise ValueError("codes must be a finite one-dimensional record")
+    _check_coherent(codes.size, cycles)
+    power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    if power[cycles] <= 0:
+        raise ValueError("the record holds no tone")
+    found = {}
+    for order in orders:
+        where = harmonic_bin(order, cycles, codes.size)
+        if where in (0, cycles):
+            raise ValueError(f"harmonic {order} folds onto bin {where} of a {codes.size}-point record")
+        found[order] = float(10 * np.log10(max(power[where], 1e-30) / power[cycles]))
+    return found

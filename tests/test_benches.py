@@ -9,8 +9,7 @@ import codes  # noqa: E402
 import dacstep  # noqa: E402
 import harness  # noqa: E402
 import stimulus  # noqa: E402
-import weights  # noqa: E402
-from model.weights import nominal_capacitors, side_weights  # noqa: E402
+from model.converter import lsb_volts  # noqa: E402
 
 
 # PRINTED FIGURES
@@ -44,52 +43,6 @@ def test_pwl_holds_each_level_until_the_next_step():
 
 def test_pwl_skips_a_step_to_the_same_level():
     assert stimulus.pwl([(0, 1), (5e-9, 1), (10e-9, 0)]) == "0 1 1e-08 1 1.1e-08 0"
-
-
-# CDAC WEIGHTS
-
-def measured_values(caps, vref=1.5):
-    """What the weights deck would measure on an ideal linear array."""
-    values = {}
-    for code in weights.MEASURED:
-        row = side_weights(caps, code)
-        bits = weights.BITS if code == 0 else range(5, -1, -1)
-        for bit in bits:
-            index = 9 - bit
-            values[f"y_off_{bit}_{code}"] = 0.3
-            values[f"y_on_{bit}_{code}"] = 0.3 + row[index] * vref
-            values[f"b_off_{bit}_{code}"] = 0.0
-            values[f"b_on_{bit}_{code}"] = vref
-        if code == 0:
-            sampled = sum(row[:5]) + row[10]
-            values["inp_a_0"], values["inp_b_0"] = weights.INP_A, weights.INP_B
-            values["yp_a_0"] = weights.INN - sampled * weights.INP_A
-            values["yp_b_0"] = weights.INN - sampled * weights.INP_B
-    return values
-
-
-def test_superposition_gives_every_trim_code():
-    caps = nominal_capacitors()
-    table = np.array(weights.weights(measured_values(caps)))
-    expected = np.array([side_weights(caps, code) for code in range(16)])
-    assert table.shape == (16, 11)
-    # The LSB groups follow exactly; the MSB groups to second order in the trim capacitance.
-    assert np.max(np.abs(table[:, 5:10] / expected[:, 5:10] - 1)) < 1e-9
-    assert np.max(np.abs(table / expected - 1)) < 2e-5
-
-
-def test_weights_refuse_a_plate_that_did_not_move():
-    values = measured_values(nominal_capacitors())
-    values["b_on_4_0"] = 0.2
-    with pytest.raises(harness.BenchError, match="bit 4 at trim 0"):
-        weights.weights(values)
-
-
-def test_weights_need_every_measure():
-    values = measured_values(nominal_capacitors())
-    del values["y_on_3_8"]
-    with pytest.raises(KeyError):
-        weights.weights(values)
 
 
 # DAC STEPS
@@ -130,7 +83,7 @@ def code_values(codes_list, vdd=1.8, valid=True):
 
 
 def test_decode_reads_the_data_pins():
-    wanted = [60, 960, 200, 820, 340, 680, 470, 560]
+    wanted = [959, 61, 900, 120, 601, 249, 1000, 450]
     assert list(codes.decode(code_values(wanted), 1.8)) == wanted
 
 
@@ -162,23 +115,121 @@ def measured_names(deck):
     return set(re.findall(r"(?m)^\.meas tran (\w+) ", deck))
 
 
-def test_weights_deck_measures_what_the_table_reads():
-    names = measured_names(weights.deck(ENV))
-    values = {name: 1.0 for name in names}
-    for name in names:
-        if name.startswith("b_on_"):
-            values[name] = 1.5
-        if name.startswith("b_off_"):
-            values[name] = 0.0
-        if name.startswith("y_on_"):
-            values[name] = 1.1
-    values["inp_b_0"] = 0.5
-    values["yp_a_0"] = 0.5
-    assert len(weights.weights(values)) == 16
-    assert {"offset_yp", "offset_yn"} <= names
-
-
 def test_dacstep_deck_measures_what_the_steps_read():
     names = measured_names(dacstep.deck(ENV, 8))
     assert {f"y_{index}" for index in range(len(dacstep.SEQUENCE))} <= names
     assert {"x_0", "x_1023", "bp9_0", "bp0_1023"} <= names
+
+
+def test_codes_deck_drives_inn_through_2k():
+    text = codes.deck(ENV, 8, 6.5e6)
+    assert "Rinn_source inn_source inn 2k" in text and "Rinp_source inp_source inp 1k" in text
+    assert {f"valid_{index}" for index in range(8)} <= measured_names(text)
+
+
+# CODES PAIRS
+
+def test_pairs_cover_inn_within_the_operating_range():
+    inp, inn = codes.inputs(1.5)
+    assert {0.0, 0.4, 0.75, 1.5} <= set(inn)
+    assert np.all(np.abs(inp - inn) <= 0.75) and np.all((inp >= 0) & (inp <= 1.5))
+    ideal = 512 + (inp - inn) / lsb_volts(1.5)
+    assert ideal.min() < 128 and ideal.max() > 896
+
+
+def test_every_conversion_follows_a_large_step():
+    inp, inn = codes.inputs(1.5)
+    before = np.concatenate([[codes.START[1] - codes.START[0]], (inp - inn)[:-1]])
+    assert np.all(np.abs((inp - inn) - before) > 0.3)
+
+
+@pytest.mark.parametrize("error_lsb", [0.5, -0.5])
+def test_half_an_lsb_towards_the_transition_changes_the_code(error_lsb):
+    inp, inn = codes.inputs(1.5)
+    ideal = 512 + (inp - inn) / lsb_volts(1.5)
+    sides = np.array([side for _, _, side in codes.PAIRS])
+    towards = -sides * abs(error_lsb)
+    assert np.all(np.floor(ideal + towards) != np.floor(ideal))
+    # Away from the transition a quarter LSB is not enough, and the sides alternate.
+    assert np.all(np.floor(ideal - towards / 2) == np.floor(ideal))
+    assert set(sides[::2]) == {1} and set(sides[1::2]) == {-1}
+
+
+def synthetic_codes(inp, inn, error_lsb, vref=1.5):
+    return np.floor(512 + (inp - inn) / lsb_volts(vref) + error_lsb)
+
+
+def test_error_figure_of_a_perfect_converter():
+    inp, inn = codes.inputs(1.5)
+    perfect = codes.error_fit(synthetic_codes(inp, inn, 0.0), inp, inn, 1.5)
+    assert 0.2 < perfect.max_error_lsb < 0.3
+    # A shift of the whole line by half an LSB is offset, which the fit removes.
+    shifted = codes.error_fit(synthetic_codes(inp, inn, np.full(8, 0.5)), inp, inn, 1.5)
+    assert 0.2 < shifted.max_error_lsb < 0.3
+
+
+@pytest.mark.parametrize("index", range(8))
+def test_a_true_error_of_one_and_a_half_lsb_fails_the_1_lsb_row(index):
+    """The error sits at one pair, in the direction its quarter-LSB placement senses."""
+    inp, inn = codes.inputs(1.5)
+    error = np.zeros(8)
+    error[index] = -1.5 * codes.PAIRS[index][2]
+    assert codes.error_fit(synthetic_codes(inp, inn, error), inp, inn, 1.5).max_error_lsb > 1
+
+
+def test_mid_code_inputs_pass_a_true_error_of_one_and_a_half_lsb():
+    """The dead band of inputs at the middle of a code, which the placement removes."""
+    inp, inn = codes.inputs(1.5)
+    middle = inn + (np.round((inp - inn) / lsb_volts(1.5)) + 0.5) * lsb_volts(1.5)
+    worst = 0.0
+    for index in range(8):
+        error = np.zeros(8)
+        error[index] = -1.49 * codes.PAIRS[index][2]
+        worst = max(worst, codes.error_fit(synthetic_codes(middle, inn, error), middle, inn, 1.5).max_error_lsb)
+    assert worst < 1
+
+
+def test_error_fit_refuses_a_short_record():
+    inp, inn = codes.inputs(1.5)
+    with pytest.raises(ValueError):
+        codes.error_fit(np.array([512.0, 600.0]), inp, inn, 1.5)
+
+
+# SINE
+
+import sine  # noqa: E402
+
+
+def test_sine_tone_is_coherent_near_nyquist():
+    frequency, amplitude = sine.tone(64, 29, 6.5e6, 1.5)
+    assert frequency == pytest.approx(226.5625e3)
+    assert amplitude == pytest.approx(0.75 * 10 ** (-1 / 20))
+    times = sine.sample_times(64, 6.5e6)
+    assert np.diff(times) == pytest.approx(np.full(63, 2e-6))
+    # One sample a conversion walks the tone by 29/64 of a period from the first r3 edge.
+    start = 2 * np.pi * frequency * times[0]
+    expected = 0.75 + amplitude * np.sin(start + 2 * np.pi * 29 * np.arange(64) / 64)
+    assert sine.inputs(64, 29, 6.5e6, 1.5) == pytest.approx(expected, abs=1e-9)
+
+
+def test_sine_compare_known_answer():
+    from model.dynamic import sine_input
+    ideal = np.floor(512 + (sine_input(64, 29, -1.0, 0.75, 1.5, 0.4) - 0.75) / lsb_volts(1.5))
+    bent = ideal + np.round(8 * np.cos(2 * 2 * np.pi * 29 * np.arange(64) / 64))
+    figures = sine.compare(bent, ideal, 29)
+    assert figures["model_sndr_db"] > 58 and figures["sndr_db"] < figures["model_sndr_db"] - 10
+    assert figures["h2_dbc"] > figures["model_h2_dbc"] + 20
+    assert figures["sndr_gap_db"] == pytest.approx(figures["model_sndr_db"] - figures["sndr_db"])
+    assert figures["model_error_lsb"] == 8
+
+
+def test_sine_decode_needs_every_conversion():
+    with pytest.raises(harness.BenchError, match="conversion 2"):
+        sine.decode(code_values([512, 600]), 3, 1.8)
+
+
+def test_sine_deck_reads_every_recorded_conversion():
+    text = sine.deck(ENV, 8, 16, 7, 6.5e6)
+    assert "Rinp_source inp_source inp 1k" in text and "Rinn_source inn_source inn 2k" in text
+    assert {f"valid_{index}" for index in range(16)} <= measured_names(text)
+    assert "valid_16" not in measured_names(text)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import (Converter, linearity, lsb_volts, nominal_capacitors, ramp_input, sine_input, sndr_db,
+from model import (Converter, harmonic_bin, harmonics_dbc, linearity, lsb_volts, nominal_capacitors, ramp_input, sine_input, sndr_db,
                    weights_from_capacitors)
 
 LSB = lsb_volts(1.5)
@@ -94,3 +94,40 @@ def test_linearity_refuses_bad_records():
         linearity(np.array([0, 1024]))
     with pytest.raises(ValueError, match="non-empty"):
         linearity(np.array([], dtype=int))
+
+
+# HARMONICS
+
+def tone_with_harmonics(points, cycles, levels_dbc):
+    phase = 2 * np.pi * cycles * np.arange(points) / points
+    record = 500 + 400 * np.sin(phase)
+    for order, level in levels_dbc.items():
+        record = record + 400 * 10 ** (level / 20) * np.sin(order * phase + 0.3)
+    return record
+
+
+def test_harmonics_known_answer():
+    found = harmonics_dbc(tone_with_harmonics(64, 29, {2: -54.0, 3: -60.0}), 29)
+    assert found[2] == pytest.approx(-54.0, abs=0.01)
+    assert found[3] == pytest.approx(-60.0, abs=0.01)
+    assert found[4] < -200 and found[5] < -200
+
+
+@pytest.mark.parametrize("levels", [{2: -50.0, 5: -70.0}, {2: -70.0, 5: -50.0}])
+def test_harmonics_keep_their_order(levels):
+    found = harmonics_dbc(tone_with_harmonics(64, 29, levels), 29)
+    assert found[2] == pytest.approx(levels[2], abs=0.01) and found[5] == pytest.approx(levels[5], abs=0.01)
+
+
+def test_harmonic_bins_fold_about_nyquist():
+    # 29 cycles in 64 points: 58 folds to 6, 87 to 23, 116 to 12, 145 to 17.
+    assert [harmonic_bin(order, 29, 64) for order in (2, 3, 4, 5)] == [6, 23, 12, 17]
+
+
+def test_harmonics_refuse_bad_records():
+    with pytest.raises(ValueError, match="coprime"):
+        harmonics_dbc(tone_with_harmonics(64, 16, {}), 16)
+    with pytest.raises(ValueError, match="finite"):
+        harmonics_dbc(np.array([1.0, np.nan] * 32), 29)
+    with pytest.raises(ValueError, match="no tone"):
+        harmonics_dbc(np.full(64, 512.0), 29)
