@@ -1,7 +1,12 @@
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
 CONFIG := signoff/giasplitsar.toml
 SIM := signoff sim $(CONFIG)
+# Outside CI: two more corners and the long benches. Two cores, so that at most two ngspice run.
+LONG := signoff sim bench/long_runs.toml -j 2
+CROSSING_BENCHES := comparator switches dacstep droop codes
 
-.PHONY: all logic cdac typ corners dacstep supply model trimsearch switches comparator flow test signoff layout datasheet clean
+.PHONY: all logic cdac typ corners dacstep supply model trimsearch droop switches comparator flow crossings sine test signoff layout datasheet clean
 
 all: logic cdac
 
@@ -33,6 +38,10 @@ model:
 trimsearch:
 	$(SIM) trimsearch
 
+droop:
+	$(LONG) droop --corner ff_hot --out build/droop/ff_hot
+	$(LONG) droop --corner ff_hot --at vdd=1.62 --out build/droop/ff_hot_1v62
+
 # BLOCK BENCHES
 switches:
 	$(SIM) switches --corner ss_cold --at vdd=1.62,1.98
@@ -43,6 +52,23 @@ comparator:
 
 flow:
 	bash flow/run_flow.sh
+
+# OUTSIDE CI
+# Each crossing keeps its printed figures in build/crossings/NAME.txt for doc/crossings.md.
+crossings: logic
+	mkdir -p build/crossings
+	$(LONG) $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.98 --out build/crossings/ss_cold_1v98 | tee build/crossings/ss_cold_1v98.txt
+	$(LONG) $(CROSSING_BENCHES) --corner ff_hot --at vdd=1.62 --out build/crossings/ff_hot_1v62 | tee build/crossings/ff_hot_1v62.txt
+	$(LONG) $(CROSSING_BENCHES) --corner tt --at temp=125 --at vdd=1.62 --out build/crossings/tt_125c_1v62 | tee build/crossings/tt_125c_1v62.txt
+	$(LONG) $(CROSSING_BENCHES) --corner ss_rlow --out build/crossings/ss_rlow | tee build/crossings/ss_rlow.txt
+	$(LONG) $(CROSSING_BENCHES) --corner ff_rhigh --out build/crossings/ff_rhigh | tee build/crossings/ff_rhigh.txt
+
+# About an hour and a half a corner. The figures go to build/sine/CORNER.txt for doc/sine.md.
+sine: logic
+	mkdir -p build/sine
+	$(LONG) sine --corner tt --out build/sine/tt | tee build/sine/tt.txt
+	$(LONG) sine --corner ss_cold --out build/sine/ss_cold | tee build/sine/ss_cold.txt
+	$(LONG) sine --corner ff_hot --out build/sine/ff_hot | tee build/sine/ff_hot.txt
 
 # TESTS AND SIGN-OFF
 test: logic
