@@ -8,73 +8,64 @@ import harness  # noqa: E402
 import stimulus  # noqa: E402
 
 LEVELS = (0.0, 0.4, 0.75, 1.5)
-HOLD, TRACK, SETTLE = 30e-9, 120e-9, 60e-9
+HOLD, TRACK, SETTLE = 30e-9, 150e-9, 60e-9
 BITS = range(9, -1, -1)
 START_TOLERANCE = 5e-3         # top plates at INN before the sampling edge
 
 
-def times():
-    """End of the hold, the sampling edge (r3), and the measurement."""
-    sample = HOLD + TRACK
-    return HOLD, sample, sample + SETTLE
+def times(index):
+    """Start of a level's segment, end of its hold, its sampling edge (r3) and its measurement."""
+    start = index * (HOLD + TRACK + SETTLE)
+    return start, start + HOLD, start + HOLD + TRACK, start + HOLD + TRACK + SETTLE
 
 
 # DECK
 
-def control(levels=LEVELS):
-    """One reset run a level, so that every level sees the same devices of a mismatch sample."""
-    _, sample, measure = times()
-    lines = [".control", "save v(xdut.yp) v(xdut.yn)", "let index = 0"]
-    lines.append(f"foreach level {' '.join(f'{level:g}' for level in levels)}")
-    lines += ["  alterparam inn_level = $level",
-              "  reset",
-              f"  tran 1n {measure + 5e-9:.12g}",
-              f"  meas tran start_p find v(xdut.yp) at={sample - 5e-9:.12g} > /dev/null",
-              f"  meas tran start_n find v(xdut.yn) at={sample - 5e-9:.12g} > /dev/null",
-              f"  meas tran end_p find v(xdut.yp) at={measure:.12g} > /dev/null",
-              f"  meas tran end_n find v(xdut.yn) at={measure:.12g} > /dev/null",
-              f"  if (abs(start_p - $level) gt {START_TOLERANCE}) or (abs(start_n - $level) gt {START_TOLERANCE})",
-              '    echo "error: the top plates did not track INN before the sampling edge"',
-              "    quit 1",
-              "  end",
-              "  let front = end_p - end_n",
-              '  echo "front_offset_$&index = $&front"',
-              "  let index = index + 1",
-              "end", ".endc"]
-    return "\n".join(lines)
-
-
 def deck(env, levels=LEVELS):
-    """Hold at code 512, track INP = INN for TRACK, then the r3 edge and code 512 on both sides.
+    """For each level in turn: hold at code 512 while INP and INN move to the level, track INP = INN,
+    then the r3 edge and code 512 on both sides.
 
-    INP and INN sit on their own sources (1 kOhm and 2 kOhm), so the charge that each side's
-    switches return at the edge meets the impedance it meets in the converter."""
+    One run holds every level, so that every level sees the same devices of a mismatch sample. INP
+    and INN sit on their own sources (1 kOhm and 2 kOhm), so the charge that each side's switches
+    return at the edge meets the impedance it meets in the converter."""
     vdd = float(env["vdd"])
-    hold, sample, _ = times()
-    track = [(0, 0), (hold, 1), (sample, 0)]
-    drive = [(0, 1), (hold, 0), (sample, 1)]
-    dac = {bit: [(0, 0)] for bit in BITS}
-    dac[9] = [(0, 1), (hold, 0), (sample, 1)]
+    track, drive, dac9, inn = [(0, 0)], [(0, 1)], [(0, 1)], [(0, levels[0])]
     trim = {bit: [(0, 0)] for bit in range(4)}
+    dac = {bit: [(0, 0)] for bit in BITS}
+    measures = []
+    for index, level in enumerate(levels):
+        start, hold, sample, end = times(index)
+        track += [(start, 0), (hold, 1), (sample, 0)]
+        drive += [(start, 1), (hold, 0), (sample, 1)]
+        dac9 += [(start, 1), (hold, 0), (sample, 1)]
+        inn.append((start + 2e-9, level))
+        for node in ("yp", "yn"):
+            measures += [f".meas tran start_{node}_{index} find v(xdut.{node}) at={sample - 5e-9:.12g}",
+                         f".meas tran end_{node}_{index} find v(xdut.{node}) at={end:.12g}"]
+    dac[9] = dac9
     lines = [harness.deck_head(env, "offset of the sampling edge of sar_analog at each INN"),
-             *stimulus.supplies(vdd, env["vref"]), f".param inn_level={levels[0]:g}",
-             "Vinp_source inp_source 0 {inn_level}", "Rinp_source inp_source inp 1k",
-             "Vinn_source inn_source 0 {inn_level}", "Rinn_source inn_source inn 2k", ""]
+             *stimulus.supplies(vdd, env["vref"]),
+             *stimulus.analog("inp", inn, "1k"), *stimulus.analog("inn", inn, "2k"), ""]
     lines += stimulus.analog_block(vdd, track, drive, dac, trim)
-    lines += [control(levels), ".end", ""]
-    return "\n".join(lines)
+    lines += [".save v(xdut.yp) v(xdut.yn)", f".tran 5n {times(len(levels) - 1)[3] + 5e-9:.12g}", *measures]
+    return "\n".join(lines) + "\n.end\n"
 
 
 # FIGURES
 
 def offsets(values, levels=LEVELS):
-    """{INN: YP - YN} in volts, from the deck's printed lines."""
+    """{INN: YP - YN} in volts, after a check that both top plates tracked INN before the edge."""
     found = {}
     for index, level in enumerate(levels):
-        name = f"front_offset_{index}"
-        if name not in values:
-            raise harness.BenchError(f"the sampling-edge deck printed no {name} (INN = {level} V)")
-        found[level] = values[name]
+        names = [f"{edge}_{node}_{index}" for edge in ("start", "end") for node in ("yp", "yn")]
+        missing = [name for name in names if name not in values]
+        if missing:
+            raise harness.BenchError(f"the sampling-edge deck measured no {missing[0]} (INN = {level} V)")
+        for node in ("yp", "yn"):
+            if abs(values[f"start_{node}_{index}"] - level) > START_TOLERANCE:
+                raise harness.BenchError(f"{node.upper()} sat at {values[f'start_{node}_{index}']:.4f} V before the "
+                                         f"sampling edge, not at INN = {level} V")
+        found[level] = values[f"end_yp_{index}"] - values[f"end_yn_{index}"]
     return found
 
 

@@ -335,24 +335,41 @@ def test_midscale_offset_reads_the_droop():
 
 # SAMPLING-EDGE OFFSET
 
+def front_values(offsets, levels=front_offset.LEVELS):
+    values = {}
+    for index, (level, offset) in enumerate(zip(levels, offsets)):
+        values |= {f"start_yp_{index}": level + 1e-3, f"start_yn_{index}": level - 1e-3,
+                   f"end_yp_{index}": 0.75 + offset, f"end_yn_{index}": 0.75}
+    return values
+
+
 def test_front_offsets_are_read_by_level():
-    values = {"front_offset_0": -3e-3, "front_offset_1": -1e-3, "front_offset_2": 1e-3, "front_offset_3": 12e-3}
-    assert front_offset.offsets(values) == {0.0: -3e-3, 0.4: -1e-3, 0.75: 1e-3, 1.5: 12e-3}
+    found = front_offset.offsets(front_values([-3e-3, -1e-3, 1e-3, 12e-3]))
+    assert found == pytest.approx({0.0: -3e-3, 0.4: -1e-3, 0.75: 1e-3, 1.5: 12e-3})
 
 
 def test_front_offset_missing_level_fails():
-    with pytest.raises(harness.BenchError, match="front_offset_3"):
-        front_offset.offsets({"front_offset_0": 0.0, "front_offset_1": 0.0, "front_offset_2": 0.0})
+    values = front_values([0.0] * 4)
+    del values["end_yn_3"]
+    with pytest.raises(harness.BenchError, match="end_yn_3"):
+        front_offset.offsets(values)
 
 
-def test_front_offset_deck_runs_each_level_on_the_same_devices():
+def test_front_offset_needs_the_top_plates_at_inn():
+    values = front_values([0.0] * 4) | {"start_yn_1": 0.3}
+    with pytest.raises(harness.BenchError, match="YN sat at 0.3000 V"):
+        front_offset.offsets(values)
+
+
+def test_front_offset_deck_measures_every_level_in_one_run():
     text = front_offset.deck(ENV)
     assert text.startswith("offset of the sampling edge") and text.rstrip().endswith(".end")
-    assert "foreach level 0 0.4 0.75 1.5" in text and "alterparam inn_level = $level" in text
     assert "Rinn_source inn_source inn 2k" in text and "Rinp_source inp_source inp 1k" in text
-    assert "sar_analog" in text and "quit 1" in text
-    hold, sample, end = front_offset.times()
-    assert 0 < hold < sample < end
+    assert "sar_analog" in text and text.count(".tran ") == 1
+    assert set(front_values([0.0] * 4)) <= set(re.findall(r"(?m)^\.meas tran (\w+) ", text))
+    edges = [front_offset.times(index) for index in range(len(front_offset.LEVELS))]
+    assert all(start < hold < sample < end for start, hold, sample, end in edges)
+    assert all(edges[index][3] <= edges[index + 1][0] + 1e-15 for index in range(len(edges) - 1))
 
 
 # DROOP
