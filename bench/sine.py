@@ -14,6 +14,7 @@ import harness  # noqa: E402
 import model_path  # noqa: E402
 import stimulus  # noqa: E402
 import trimsearch  # noqa: E402
+from model.converter import lsb_volts  # noqa: E402
 from model.dynamic import harmonics_dbc, sndr_db  # noqa: E402
 
 INN = 0.75
@@ -68,6 +69,26 @@ def deck(env, trim, points, cycles, clock_hz):
     return "\n".join(lines) + "\n.end\n"
 
 
+def slopes_lsb(points, cycles, clock_hz, vref):
+    """dINP/dt at each sampling instant, in LSB a second."""
+    frequency, amplitude = tone(points, cycles, clock_hz, vref)
+    phase = 2 * np.pi * frequency * sample_times(points, clock_hz)
+    return amplitude * 2 * np.pi * frequency * np.cos(phase) / lsb_volts(vref)
+
+
+def lag_fit(measured, model, slopes):
+    """The delay by which the transistor codes trail the model's, and the largest difference left.
+
+    A constant delay of the sampled value (the tracking loop and the r3 edge) shifts the tone's
+    phase and costs no SNDR, so it is taken out before the codes are compared one by one."""
+    difference = np.asarray(measured, dtype=float) - np.asarray(model, dtype=float)
+    slopes = np.asarray(slopes, dtype=float)
+    if difference.shape != slopes.shape or not np.any(slopes):
+        raise ValueError("one slope a code is needed, not all zero")
+    lag = -float(np.sum(difference * slopes) / np.sum(slopes ** 2))
+    return lag, float(np.max(np.abs(difference + slopes * lag)))
+
+
 def decode(values, points, vdd):
     found = []
     for index in range(points):
@@ -102,7 +123,9 @@ def main():
     samples = inputs(options.points, options.cycles, options.clock, env["vref"])
     model = path.codes(samples, INN)
     frequency, _ = tone(options.points, options.cycles, options.clock, env["vref"])
-    figures = compare(measured, model, options.cycles) | {"tone_khz": frequency / 1e3, "trim_code": path.trim}
+    lag, left = lag_fit(measured, model, slopes_lsb(options.points, options.cycles, options.clock, env["vref"]))
+    figures = compare(measured, model, options.cycles) | {"tone_khz": frequency / 1e3, "trim_code": path.trim,
+                                                           "lag_ns": lag * 1e9, "model_error_after_lag_lsb": left}
     figures |= {f"code_{index}": code for index, code in enumerate(measured)}
     figures |= {f"model_code_{index}": code for index, code in enumerate(model)}
     harness.report(figures)

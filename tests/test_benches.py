@@ -233,3 +233,17 @@ def test_sine_deck_reads_every_recorded_conversion():
     assert "Rinp_source inp_source inp 1k" in text and "Rinn_source inn_source inn 2k" in text
     assert {f"valid_{index}" for index in range(16)} <= measured_names(text)
     assert "valid_16" not in measured_names(text)
+
+
+@pytest.mark.parametrize("lag", [5e-9, -2e-9])
+def test_sine_lag_fit_known_answer(lag):
+    slopes = sine.slopes_lsb(16, 7, 6.5e6, 1.5)
+    model = np.full(16, 512.0)
+    measured = model - slopes * lag + np.array([0.4, -0.4] * 8)
+    found, left = sine.lag_fit(measured, model, slopes)
+    assert found == pytest.approx(lag, rel=0.05) and left == pytest.approx(0.4, abs=0.1)
+
+
+def test_sine_lag_fit_refuses_a_short_slope():
+    with pytest.raises(ValueError, match="slope"):
+        sine.lag_fit(np.zeros(16), np.zeros(16), np.zeros(8))
