@@ -18,9 +18,10 @@ from model.fit import fit_offset_gain  # noqa: E402
 
 # (INN, code whose lower transition the input sits next to, side). Side +1 puts INP a quarter LSB
 # above that transition and -1 a quarter LSB below it, so that an error of half an LSB towards the
-# transition changes the code. Each pair lies far in INP - INN from the one before it.
-PAIRS = ((0.0, 960, +1), (1.5, 60, -1), (0.4, 900, +1), (0.75, 120, -1),
-         (0.0, 600, +1), (1.5, 250, -1), (0.4, 1000, +1), (0.75, 450, -1))
+# transition changes the code. The sides alternate along the code range, so that they do not lean
+# on the fitted gain. Both INP and INP - INN step by 0.3 V or more from one pair to the next.
+PAIRS = ((1.5, 250, +1), (0.0, 960, +1), (0.75, 120, -1), (0.4, 900, -1),
+         (0.75, 450, -1), (0.4, 1000, -1), (0.0, 600, +1), (1.5, 60, +1))
 QUARTER = 0.25
 START = (1.5, 0.8)             # INN and INP before the first conversion, far from its pair
 RESET_CYCLES = 3

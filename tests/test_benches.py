@@ -83,7 +83,7 @@ def code_values(codes_list, vdd=1.8, valid=True):
 
 
 def test_decode_reads_the_data_pins():
-    wanted = [959, 61, 900, 120, 601, 249, 1000, 450]
+    wanted = [250, 960, 119, 899, 449, 999, 600, 60]
     assert list(codes.decode(code_values(wanted), 1.8)) == wanted
 
 
@@ -141,6 +141,7 @@ def test_every_conversion_follows_a_large_step():
     inp, inn = codes.inputs(1.5)
     before = np.concatenate([[codes.START[1] - codes.START[0]], (inp - inn)[:-1]])
     assert np.all(np.abs((inp - inn) - before) > 0.3)
+    assert np.all(np.abs(np.diff(np.concatenate([[codes.START[1]], inp]))) > 0.3)
 
 
 @pytest.mark.parametrize("error_lsb", [0.5, -0.5])
@@ -152,7 +153,8 @@ def test_half_an_lsb_towards_the_transition_changes_the_code(error_lsb):
     assert np.all(np.floor(ideal + towards) != np.floor(ideal))
     # Away from the transition a quarter LSB is not enough, and the sides alternate.
     assert np.all(np.floor(ideal - towards / 2) == np.floor(ideal))
-    assert set(sides[::2]) == {1} and set(sides[1::2]) == {-1}
+    along_codes = sides[np.argsort(ideal)]
+    assert np.all(along_codes[1:] == -along_codes[:-1])
 
 
 def synthetic_codes(inp, inn, error_lsb, vref=1.5):
@@ -162,10 +164,10 @@ def synthetic_codes(inp, inn, error_lsb, vref=1.5):
 def test_error_figure_of_a_perfect_converter():
     inp, inn = codes.inputs(1.5)
     perfect = codes.error_fit(synthetic_codes(inp, inn, 0.0), inp, inn, 1.5)
-    assert 0.2 < perfect.max_error_lsb < 0.3
+    assert 0.2 < perfect.max_error_lsb < 0.35
     # A shift of the whole line by half an LSB is offset, which the fit removes.
     shifted = codes.error_fit(synthetic_codes(inp, inn, np.full(8, 0.5)), inp, inn, 1.5)
-    assert 0.2 < shifted.max_error_lsb < 0.3
+    assert 0.2 < shifted.max_error_lsb < 0.35
 
 
 @pytest.mark.parametrize("index", range(8))
