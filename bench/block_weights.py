@@ -154,7 +154,6 @@ def superpose(measured):
 
 def measure(env):
     """The weights of both sides as model.weights reads them."""
-    Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     values = harness.run(deck(env), "block_weights", env["dir"])
     weights = {"vref": float(env["vref"]), "corner": env["corner"]}
     for side in SIDES:

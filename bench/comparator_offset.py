@@ -110,6 +110,5 @@ def threshold_figure(values):
 
 def thresholds_v(env, commons):
     """The threshold at each decision common mode, one deck each."""
-    Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     return [threshold_figure(harness.run(offset_deck(env, common), f"comparator_offset_{index}", env["dir"]))
             for index, common in enumerate(commons)]

@@ -121,7 +121,6 @@ def worst(found):
 
 
 def measure(env, trim, levels=LEVELS):
-    Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     return droops(harness.run(deck(env, trim, levels), "droop", env["dir"]), levels)
 
 

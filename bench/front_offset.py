@@ -70,7 +70,6 @@ def offsets(values, levels=LEVELS):
 
 
 def measure(env, levels=LEVELS):
-    Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     return offsets(harness.run(deck(env, levels), "front_offset", env["dir"]), levels)
 
 

@@ -55,7 +55,6 @@ def noise_figure(values):
 
 def comparator_noise_v(env):
     """Input-referred noise of one decision, the worse of the two common modes (a .noise estimate)."""
-    Path(env["dir"], ".spiceinit").write_text("set num_threads=1\n")
     values = harness.run(noise_deck(env, NOISE_DECK.read_text()), "comparator_noise", env["dir"])
     return noise_figure(values)
 
