@@ -48,12 +48,16 @@ Every decision lies well within the 20 ns budget.
 
 Command: `make droop LONG="signoff sim bench/long_runs.toml -j 1"`
 
+The droop deck holds code 511 on the P side (every LSB plate at VREF, so XP at its highest) and 512 on the N side after sampling INP = INN - LSB/2, which puts YP next to YN as at every late decision. The figure is the change of YP - YN over 1.5 us.
+
 | Run | INN = 0 | INN = 0.75 V | INN = 1.5 V | Model takes |
 |---|---|---|---|---|
-| ff_hot (1.98 V) | 18.9 uV | -17.0 uV | -20.5 uV | -20.5 uV |
-| ff_hot --at vdd=1.62 | 19.2 uV | -17.0 uV | 1059 uV | 1059 uV |
+| ff_hot (1.98 V) | -110.7 uV | -123.8 uV | -134.4 uV | -134.4 uV |
+| ff_hot --at vdd=1.62 | -110.4 uV | -123.4 uV | 1103.7 uV | 1103.7 uV |
 
-The budget is 146 uV (0.1 LSB). At 1.62 V and INN = 1.5 V the low-Vt PMOS of top_reset is held off by only 0.12 V. Its leakage lifts both top plates by 0.55 V over a conversion (from the 0.82 V decision common mode to about 1.37 V), and the difference between the two sides moves YP - YN by 0.72 LSB. At INN = 0 both top plates fall by 28 mV at either supply, which the two sides share. The model takes only the difference, so a common-mode drift of this size is seen by the codes bench alone. The same run gave a sampling-edge offset of 43.1 mV (about 29 LSB) at INN = 1.5 V, against 18.7 mV at 1.98 V. Both fail, and both belong to the top_reset of the first build.
+The budget is 146 uV (0.1 LSB). At 1.98 V every INN level lies within it, by a small margin. At 1.62 V and INN = 1.5 V the low-Vt PMOS of top_reset is held off by only 0.12 V. Its leakage lifts both top plates by 0.55 V over a conversion (from the 0.82 V decision common mode to about 1.37 V), and the difference between the two sides moves YP - YN by 0.75 LSB. At INN = 0 both top plates fall by 9 mV at either supply, which the two sides share. The model takes only the difference, so a common-mode drift of this size is seen by the codes bench alone.
+
+The same runs gave a sampling-edge offset (YP - YN at code 512 after sampling INP = INN) of 18.7 mV at INN = 1.5 V and 1.98 V, and 43.2 mV (about 29 LSB) at 1.62 V. Both failures belong to the top_reset of the first build.
 
 ### Not run yet
 
