@@ -25,6 +25,6 @@ All figures are from the schematic.
 |---|---|---|---|---|---|---|---|
 | tt, 16 points, 7 periods | 218.75 kHz | 60.6 | 64.9 | -63.6 | -67.6 | -71.2 | -70.1 |
 
-Command: `signoff sim bench/long_runs.toml sine_short --corner tt` (bench/sine.py --points 16 --cycles 7), trim code 8, 20 minutes. The model's harmonics were -68.0 dBc (third) and -73.2 dBc (fifth), with no even harmonic in so short a record. Sixteen points resolve neither the SNDR nor the harmonics to better than a few dB, so this run only shows that the bench works. The transistor codes lay up to 3 codes from the model's, with the sign of the tone's slope. A delay of 5.1 ns, fitted afterwards to the printed codes, leaves at most 0.63 LSB between them, and the bench now prints both figures.
+Command: `signoff sim bench/long_runs.toml sine_short --corner tt` (bench/sine.py --points 16 --cycles 7), trim code 8, 20 minutes. The model's harmonics were -68.0 dBc (third) and -73.2 dBc (fifth), with no even harmonic in so short a record. Sixteen points resolve neither the SNDR nor the harmonics to better than a few dB, so this run only shows that the bench works. The transistor codes lay up to 3 codes from the model's, with the sign of the tone's slope. The fitted delay was 5.1 ns (lag_ns), and it left at most 0.63 LSB between them (model_error_after_lag_lsb).
 
 The full records at tt, ss_cold and ff_hot have not been run yet. They wait for the new front end (sample_tg sized with its groups, top_reset and the tracking edges).
