@@ -3,9 +3,10 @@
 
 * PHASES
 * At r0 top_reset closes while every driver still holds the code; the MSB and S drivers let go
-* two gate delays later, and sample_tg closes after four. The LSB plates stay at the code until
-* r1, by which time top_reset holds X at ground. At r3 top_reset opens first, then sample_tg,
-* and the drivers take over after three delays (bit 9) and four (the rest).
+* two gate delays later, and the sampling switches close after four. The LSB plates stay at the
+* code until r1, by which time top_reset holds X at ground. At r3 top_reset opens first, then the
+* sampling switches, and every MSB and S driver takes its plate at once two delays later, so no
+* plate floats while another moves.
 * buf_8 and inv_8 for about 0.5 pF of switch gates
 Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
 Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
@@ -24,10 +25,6 @@ Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
 Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
 Xen2 msb_en_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
-* Bit 9 takes its plate one delay before the other MSB drivers at r3, so that its plate is held
-* when the others fall and pull the floating top plate down with them.
-Xen3 drive_d2 drive_d3 vss vss vdd vdd bit9_en_b sky130_fd_sc_hd__nand2_2
-Xen4 bit9_en_b vss vss vdd vdd bit9_en sky130_fd_sc_hd__inv_4
 
 * CODE
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
@@ -44,16 +41,45 @@ Xc0 dac0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 * P SIDE
 * Drivers are repeated in proportion to their plates (four on 16 units, two on 8), so the big
 * groups settle with one time constant and a plate that holds is not dragged by its neighbours.
-Xtp9 inp bp9 sample sample_b vdd vss sample_tg
-Xtp8 inp bp8 sample sample_b vdd vss sample_tg
-Xtp7 inp bp7 sample sample_b vdd vss sample_tg
-Xtp6 inp bp6 sample sample_b vdd vss sample_tg
-Xtp5 inp bp5 sample sample_b vdd vss sample_tg
-Xtps inp sp sample sample_b vdd vss sample_tg
-Xdp9a d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
-Xdp9b d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
-Xdp9c d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
-Xdp9d d9 bit9_en bit9_en_b bp9 vref vdd vss plate_driver
+* One sampling switch a capacitor unit, sixteen on the 16-unit group, behind one bootstrap.
+Xrp inp inp_s vss sample_resistor
+Xbp inp_s gate_p sample vdd vss bootstrap
+Xtbp9_0 inp_s bp9 gate_p vss sample_switch
+Xtbp9_1 inp_s bp9 gate_p vss sample_switch
+Xtbp9_2 inp_s bp9 gate_p vss sample_switch
+Xtbp9_3 inp_s bp9 gate_p vss sample_switch
+Xtbp9_4 inp_s bp9 gate_p vss sample_switch
+Xtbp9_5 inp_s bp9 gate_p vss sample_switch
+Xtbp9_6 inp_s bp9 gate_p vss sample_switch
+Xtbp9_7 inp_s bp9 gate_p vss sample_switch
+Xtbp9_8 inp_s bp9 gate_p vss sample_switch
+Xtbp9_9 inp_s bp9 gate_p vss sample_switch
+Xtbp9_10 inp_s bp9 gate_p vss sample_switch
+Xtbp9_11 inp_s bp9 gate_p vss sample_switch
+Xtbp9_12 inp_s bp9 gate_p vss sample_switch
+Xtbp9_13 inp_s bp9 gate_p vss sample_switch
+Xtbp9_14 inp_s bp9 gate_p vss sample_switch
+Xtbp9_15 inp_s bp9 gate_p vss sample_switch
+Xtbp8_0 inp_s bp8 gate_p vss sample_switch
+Xtbp8_1 inp_s bp8 gate_p vss sample_switch
+Xtbp8_2 inp_s bp8 gate_p vss sample_switch
+Xtbp8_3 inp_s bp8 gate_p vss sample_switch
+Xtbp8_4 inp_s bp8 gate_p vss sample_switch
+Xtbp8_5 inp_s bp8 gate_p vss sample_switch
+Xtbp8_6 inp_s bp8 gate_p vss sample_switch
+Xtbp8_7 inp_s bp8 gate_p vss sample_switch
+Xtbp7_0 inp_s bp7 gate_p vss sample_switch
+Xtbp7_1 inp_s bp7 gate_p vss sample_switch
+Xtbp7_2 inp_s bp7 gate_p vss sample_switch
+Xtbp7_3 inp_s bp7 gate_p vss sample_switch
+Xtbp6_0 inp_s bp6 gate_p vss sample_switch
+Xtbp6_1 inp_s bp6 gate_p vss sample_switch
+Xtbp5_0 inp_s bp5 gate_p vss sample_switch
+Xtsp_0 inp_s sp gate_p vss sample_switch
+Xdp9a d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9b d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9c d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9d d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
 Xdp8a d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
 Xdp8b d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
 Xdp7 d7 msb_en msb_en_b bp7 vref vdd vss plate_driver
@@ -76,16 +102,44 @@ Xwp0 tp0 trim0 vss trim_switch
 
 * N SIDE
 * Same array held at code 512: bit 9 at VREF, every other plate at VSS.
-Xtn9 inn bn9 sample sample_b vdd vss sample_tg
-Xtn8 inn bn8 sample sample_b vdd vss sample_tg
-Xtn7 inn bn7 sample sample_b vdd vss sample_tg
-Xtn6 inn bn6 sample sample_b vdd vss sample_tg
-Xtn5 inn bn5 sample sample_b vdd vss sample_tg
-Xtns inn sn sample sample_b vdd vss sample_tg
-Xdn9a vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
-Xdn9b vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
-Xdn9c vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
-Xdn9d vdd bit9_en bit9_en_b bn9 vref vdd vss plate_driver
+Xrn inn inn_s vss sample_resistor
+Xbn inn_s gate_n sample vdd vss bootstrap
+Xtbn9_0 inn_s bn9 gate_n vss sample_switch
+Xtbn9_1 inn_s bn9 gate_n vss sample_switch
+Xtbn9_2 inn_s bn9 gate_n vss sample_switch
+Xtbn9_3 inn_s bn9 gate_n vss sample_switch
+Xtbn9_4 inn_s bn9 gate_n vss sample_switch
+Xtbn9_5 inn_s bn9 gate_n vss sample_switch
+Xtbn9_6 inn_s bn9 gate_n vss sample_switch
+Xtbn9_7 inn_s bn9 gate_n vss sample_switch
+Xtbn9_8 inn_s bn9 gate_n vss sample_switch
+Xtbn9_9 inn_s bn9 gate_n vss sample_switch
+Xtbn9_10 inn_s bn9 gate_n vss sample_switch
+Xtbn9_11 inn_s bn9 gate_n vss sample_switch
+Xtbn9_12 inn_s bn9 gate_n vss sample_switch
+Xtbn9_13 inn_s bn9 gate_n vss sample_switch
+Xtbn9_14 inn_s bn9 gate_n vss sample_switch
+Xtbn9_15 inn_s bn9 gate_n vss sample_switch
+Xtbn8_0 inn_s bn8 gate_n vss sample_switch
+Xtbn8_1 inn_s bn8 gate_n vss sample_switch
+Xtbn8_2 inn_s bn8 gate_n vss sample_switch
+Xtbn8_3 inn_s bn8 gate_n vss sample_switch
+Xtbn8_4 inn_s bn8 gate_n vss sample_switch
+Xtbn8_5 inn_s bn8 gate_n vss sample_switch
+Xtbn8_6 inn_s bn8 gate_n vss sample_switch
+Xtbn8_7 inn_s bn8 gate_n vss sample_switch
+Xtbn7_0 inn_s bn7 gate_n vss sample_switch
+Xtbn7_1 inn_s bn7 gate_n vss sample_switch
+Xtbn7_2 inn_s bn7 gate_n vss sample_switch
+Xtbn7_3 inn_s bn7 gate_n vss sample_switch
+Xtbn6_0 inn_s bn6 gate_n vss sample_switch
+Xtbn6_1 inn_s bn6 gate_n vss sample_switch
+Xtbn5_0 inn_s bn5 gate_n vss sample_switch
+Xtsn_0 inn_s sn gate_n vss sample_switch
+Xdn9a vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9b vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9c vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9d vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
 Xdn8a vss msb_en msb_en_b bn8 vref vdd vss plate_driver
 Xdn8b vss msb_en msb_en_b bn8 vref vdd vss plate_driver
 Xdn7 vss msb_en msb_en_b bn7 vref vdd vss plate_driver
@@ -128,11 +182,10 @@ Cwinn inn vss 40f
 Cwrst rst vss 20f
 Cwrstb rst_b vss 20f
 Cwsample sample vss 15f
-Cwsampleb sample_b vss 15f
+Cwgatep gate_p vss 10f
+Cwgaten gate_n vss 10f
 Cwen msb_en vss 15f
 Cwenb msb_en_b vss 15f
-Cwen9 bit9_en vss 10f
-Cwen9b bit9_en_b vss 10f
 .ends sar_analog
 
 * The array's wire loads stand apart so that block benches of the array carry the same ones.
@@ -177,9 +230,10 @@ Cwtn1 tn1 vss 1f
 Cwtn0 tn0 vss 1f
 .ends cdac_wires
 
-* Both top_reset switches and what serves them, so that block benches of the array reset its top
-* plates as the converter does.
+* Both top_reset switches and the bootstrap that serves them, so that block benches of the array
+* reset its top plates as the converter does.
 .subckt top_plates yp xp yn xn inn rst rst_b vdd vss
-Xrp yp xp inn rst rst_b vdd vss top_reset
-Xrn yn xn inn rst rst_b vdd vss top_reset
+Xboot inn top_gate rst vdd vss bootstrap
+Xrp yp xp inn top_gate rst rst_b vdd vss top_reset
+Xrn yn xn inn top_gate rst rst_b vdd vss top_reset
 .ends top_plates

@@ -1,0 +1,50 @@
+.subckt bootstrap in gate on vdd vss
+
+* EDGE ORDER
+* on_b rises as soon as on falls and pulls the capacitor's bottom plate down, so the gate first
+* drops to about VDD; the gate is emptied into on_late one inverter later. Discharging a gate at
+* VDD + IN straight into VSS would put 3.2 V across the discharge device.
+XMIN1 on_b on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMIP1 on_b on vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
+XMIN2 on_late on_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMIP2 on_late on_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMIN3 bottom_off on_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMIP3 bottom_off on_late vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+
+* BOOST CAPACITOR
+* 600 fF against about 40 fF on the gate and 20 fF on the top plate: the gate sits about
+* 0.94 VDD above IN, 1.86 V at 1.98 V
+XCB top bottom sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
+
+* CHARGE WHILE OFF
+* The charge device's well rides on the top plate, so it blocks once the plate is lifted.
+XMC vdd gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+
+* LIFT WHILE ON
+* on_late pulls the pass gate's control to the bottom plate, then the gate holds it there.
+XMK pass on_late bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMH pass gate bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMT gate pass top top sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+XMU pass gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XMI bottom gate in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+
+* DISCHARGE
+* A 5 V device, because its drain starts at VDD + IN while on_late falls to ground. Its gate
+* at VDD keeps it off while the switch gate is above VDD.
+XMD gate vdd on_late vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
++ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+.ends bootstrap
