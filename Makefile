@@ -1,7 +1,7 @@
 CONFIG := signoff/giasplitsar.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all logic cdac typ corners dacstep supply model trimsearch switches comparator flow test signoff layout datasheet clean
+.PHONY: all logic cdac typ corners dacstep supply model trimsearch switches edges comparator flow test signoff layout datasheet clean
 
 all: logic cdac
 
@@ -36,6 +36,11 @@ trimsearch:
 # BLOCK BENCHES
 switches:
 	$(SIM) switches --corner ss_cold --at vdd=1.62,1.98
+	$(SIM) switches --corner ff_hot --at vdd=1.62,1.98
+
+edges:
+	$(SIM) edges --corner ss_cold
+	$(SIM) edges --corner ff_hot --at vdd=1.62
 
 comparator:
 	$(SIM) comparator --corner tt

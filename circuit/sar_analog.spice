@@ -2,24 +2,30 @@
 + dac9 dac8 dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 trim3 trim2 trim1 trim0 comp
 
 * PHASES
-* At r0 top_reset closes while every driver still holds the code; the MSB and S drivers let go
-* two gate delays later, and the sampling switches close after four. The LSB plates stay at the
-* code until r1, by which time top_reset holds X at ground. At r3 top_reset opens first, then the
-* sampling switches, and every MSB and S driver takes its plate at once two delays later, so no
-* plate floats while another moves.
+* At r0 top_reset closes while every driver still holds the code. The MSB and S drivers let go
+* about 30 ns later, once both top plates have reached INN through the 2 kOhm source, and the
+* sampling switches close two gate delays after that. The LSB plates stay at the code until r1,
+* by which time top_reset holds X at ground. At r3 top_reset opens first, then the sampling
+* switches, and every MSB and S driver takes its plate at once two delays later, so no plate
+* floats while another moves.
 * buf_8 and inv_8 for about 0.5 pF of switch gates
 Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
 Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
 Xir1 rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
 
-Xdt1 track vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
+* Slow edges at r0
+Xdd0 drive drive_s vdd vss fall_delay
+Xdt0 track vss vss vdd vdd track_b sky130_fd_sc_hd__inv_4
+Xdt00 track_b track_bd vdd vss fall_delay
+Xdt01 track_bd vss vss vdd vdd track_s sky130_fd_sc_hd__inv_4
+Xdt1 track_s vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt2 track_d1 vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt3 track_d2 vss vss vdd vdd track_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt4 track_d3 vss vss vdd vdd track_d4 sky130_fd_sc_hd__dlygate4sd3_1
 Xst1 track_d2 track_d4 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
 Xst2 sample_b vss vss vdd vdd sample sky130_fd_sc_hd__inv_4
 
-Xdd1 drive vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd1 drive_s vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
