@@ -22,6 +22,7 @@ SWITCH_TERMINALS = {"top": ["yp", "yn", "inn"], "sample_p": ["inp_s", "bp9", "bp
                     "sample_n": ["inn_s", "bn9", "bn8", "bn7", "bn6", "bn5", "sn"]}
 SWITCH_GATES = {"top": "xtop.top_gate", "sample_p": "gate_p", "sample_n": "gate_n"}
 THICK_OXIDE = "g5v0d10v5"
+RATING = 1.98                  # the largest supply, across any two terminals of a 1.8 V device
 
 
 def ideal_code(inn, inp, vref):
@@ -83,7 +84,7 @@ def devices(path):
     return found
 
 
-WAVES = ["yp", "yn", "xp", "inn", "inp_s", "inn_s", "rst", "sample", "msb_en", "gate_p", "xtop.top_gate",
+WAVES = ["yp", "yn", "xp", "inn", "inp_s", "inn_s", "rst", "sample", "msb_up", "gate_p", "xtop.top_gate",
          "bp9", "bp8", "sp", "bp4", "bp0", "bn9", "sn"]
 TOP_LEVEL = {"vdd", "inn", "inp", "vref", "0"}
 
@@ -112,10 +113,12 @@ def stress_lines():
                     continue
                 vector = f"s_{label}_{name}_{first}{second}"
                 lines.append(f"let {vector} = vecmax(abs({voltage(nets[first])} - {voltage(nets[second])}))")
+                lines += [f"if {vector} > {RATING}", f'echo "above rating: {vector} $&{vector}"', "end"]
                 target.append(vector)
         for terminal in SWITCH_TERMINALS[label]:
             vector = f"s_{label}_switch_{terminal}"
             lines.append(f"let {vector} = vecmax(abs(v({net(SWITCH_GATES[label])}) - v({net(terminal)})))")
+            lines += [f"if {vector} > {RATING}", f'echo "above rating: {vector} $&{vector}"', "end"]
             core.append(vector)
     for name, members in (("device_max_v", core), ("thick_oxide_max_v", thick)):
         lines.append(f"let {name}_all = vector({len(members)})")

@@ -1,9 +1,8 @@
 .subckt bootstrap in gate on vdd vss
 
 * EDGE ORDER
-* on_b rises as soon as on falls and pulls the capacitor's bottom plate down, so the gate first
-* drops to about VDD; the gate is emptied into on_late one inverter later. Discharging a gate at
-* VDD + IN straight into VSS would put 3.2 V across the discharge device.
+* When on falls, the switch gate is emptied into on_late first, and the capacitor's bottom plate
+* is pulled down one slow inverter later, while the input device is turning off.
 XMIN1 on_b on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMIP1 on_b on vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
@@ -30,7 +29,7 @@ XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 
 * LIFT WHILE ON
-* on_late pulls the pass gate's control to the bottom plate, then the gate holds it there.
+* on_late pulls the pass device's gate to the bottom plate, then the switch gate holds it there.
 XMK pass on_late bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMH pass gate bottom vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
@@ -43,8 +42,9 @@ XMI bottom gate in vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 
 * DISCHARGE
-* A 5 V device, because its drain starts at VDD + IN while on_late falls to ground. Its gate
-* at VDD keeps it off while the switch gate is above VDD.
-XMD gate vdd on_late vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* A 5 V device, because its drain starts at VDD + IN while on_late falls to ground; a 1.8 V
+* device there saw 2.4 V from drain to source. Its gate at VDD keeps it off while the switch
+* gate is above VDD.
+XMD gate vdd on_late vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1
++ ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0
 .ends bootstrap

@@ -4,20 +4,23 @@
 * PHASES
 * At r0 top_reset closes while every driver still holds the code. The MSB and S drivers let go
 * about 30 ns later, once both top plates have reached INN through the 2 kOhm source, and the
-* sampling switches close two gate delays after that. The LSB plates stay at the code until r1,
+* sampling switches close 5 ns after that. The LSB plates stay at the code until r1,
 * by which time top_reset holds X at ground. At r3 top_reset opens first, then the sampling
-* switches, and every MSB and S driver takes its plate at once two delays later, so no plate
-* floats while another moves.
+* switches, and every MSB and S driver takes its plate at once 5 ns later, so no plate floats
+* while another moves.
 * buf_8 and inv_8 for about 0.5 pF of switch gates
 Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
 Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
 Xir1 rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
 
-* Slow edges at r0
-Xdd0 drive drive_s vdd vss fall_delay
+* Slow edges: 30 ns at r0 for the top plates, 5 ns at both edges between the sampling switches
+* and the drivers, while the bootstrapped gates empty
+Xdd0 drive drive_f vdd vss fall_delay
+Xdd00 drive_f drive_s vdd vss rise_delay
 Xdt0 track vss vss vdd vdd track_b sky130_fd_sc_hd__inv_4
 Xdt00 track_b track_bd vdd vss fall_delay
-Xdt01 track_bd vss vss vdd vdd track_s sky130_fd_sc_hd__inv_4
+Xdt01 track_bd vss vss vdd vdd track_f sky130_fd_sc_hd__inv_4
+Xdt02 track_f track_s vdd vss rise_delay
 Xdt1 track_s vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt2 track_d1 vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdt3 track_d2 vss vss vdd vdd track_d3 sky130_fd_sc_hd__dlygate4sd3_1
@@ -30,7 +33,11 @@ Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
 Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
-Xen2 msb_en_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
+* The pull-ups of the MSB and S drivers take over two gate delays before the pull-downs. The PMOS
+* on VREF turns on late at ss, -40 C, so bit 9 would otherwise be dragged down with the falling
+* plates.
+Xen3 drive_d1 drive_d2 vss vss vdd vdd msb_up_b sky130_fd_sc_hd__nand2_2
+Xen4 msb_up_b vss vss vdd vdd msb_up sky130_fd_sc_hd__inv_4
 
 * CODE
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
@@ -82,16 +89,16 @@ Xtbp6_0 inp_s bp6 gate_p vss sample_switch
 Xtbp6_1 inp_s bp6 gate_p vss sample_switch
 Xtbp5_0 inp_s bp5 gate_p vss sample_switch
 Xtsp_0 inp_s sp gate_p vss sample_switch
-Xdp9a d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
-Xdp9b d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
-Xdp9c d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
-Xdp9d d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
-Xdp8a d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
-Xdp8b d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
-Xdp7 d7 msb_en msb_en_b bp7 vref vdd vss plate_driver
-Xdp6 d6 msb_en msb_en_b bp6 vref vdd vss plate_driver
-Xdp5 d5 msb_en msb_en_b bp5 vref vdd vss plate_driver
-Xdps vss msb_en msb_en_b sp vref vdd vss plate_driver
+Xdp9a d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
+Xdp9b d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
+Xdp9c d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
+Xdp9d d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
+Xdp8a d8 msb_up msb_en_b bp8 vref vdd vss plate_driver
+Xdp8b d8 msb_up msb_en_b bp8 vref vdd vss plate_driver
+Xdp7 d7 msb_up msb_en_b bp7 vref vdd vss plate_driver
+Xdp6 d6 msb_up msb_en_b bp6 vref vdd vss plate_driver
+Xdp5 d5 msb_up msb_en_b bp5 vref vdd vss plate_driver
+Xdps vss msb_up msb_en_b sp vref vdd vss plate_driver
 Xdp4a d4 vdd vss bp4 vref vdd vss plate_driver
 Xdp4b d4 vdd vss bp4 vref vdd vss plate_driver
 Xdp4c d4 vdd vss bp4 vref vdd vss plate_driver
@@ -142,16 +149,16 @@ Xtbn6_0 inn_s bn6 gate_n vss sample_switch
 Xtbn6_1 inn_s bn6 gate_n vss sample_switch
 Xtbn5_0 inn_s bn5 gate_n vss sample_switch
 Xtsn_0 inn_s sn gate_n vss sample_switch
-Xdn9a vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
-Xdn9b vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
-Xdn9c vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
-Xdn9d vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
-Xdn8a vss msb_en msb_en_b bn8 vref vdd vss plate_driver
-Xdn8b vss msb_en msb_en_b bn8 vref vdd vss plate_driver
-Xdn7 vss msb_en msb_en_b bn7 vref vdd vss plate_driver
-Xdn6 vss msb_en msb_en_b bn6 vref vdd vss plate_driver
-Xdn5 vss msb_en msb_en_b bn5 vref vdd vss plate_driver
-Xdns vss msb_en msb_en_b sn vref vdd vss plate_driver
+Xdn9a vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
+Xdn9b vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
+Xdn9c vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
+Xdn9d vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
+Xdn8a vss msb_up msb_en_b bn8 vref vdd vss plate_driver
+Xdn8b vss msb_up msb_en_b bn8 vref vdd vss plate_driver
+Xdn7 vss msb_up msb_en_b bn7 vref vdd vss plate_driver
+Xdn6 vss msb_up msb_en_b bn6 vref vdd vss plate_driver
+Xdn5 vss msb_up msb_en_b bn5 vref vdd vss plate_driver
+Xdns vss msb_up msb_en_b sn vref vdd vss plate_driver
 Xdn4a vss vdd vss bn4 vref vdd vss plate_driver
 Xdn4b vss vdd vss bn4 vref vdd vss plate_driver
 Xdn4c vss vdd vss bn4 vref vdd vss plate_driver
@@ -190,7 +197,7 @@ Cwrstb rst_b vss 20f
 Cwsample sample vss 15f
 Cwgatep gate_p vss 10f
 Cwgaten gate_n vss 10f
-Cwen msb_en vss 15f
+Cwen msb_up vss 15f
 Cwenb msb_en_b vss 15f
 .ends sar_analog
 
