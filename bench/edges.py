@@ -84,7 +84,7 @@ def devices(path):
     return found
 
 
-WAVES = ["yp", "yn", "xp", "inn", "inp_s", "inn_s", "rst", "sample", "msb_up", "gate_p", "xtop.top_gate",
+WAVES = ["yp", "yn", "xp", "inn", "inp_s", "inn_s", "rst", "sample", "msb_en", "gate_p", "xtop.top_gate",
          "bp9", "bp8", "sp", "bp4", "bp0", "bn9", "sn"]
 TOP_LEVEL = {"vdd", "inn", "inp", "vref", "0"}
 

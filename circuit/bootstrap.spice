@@ -25,8 +25,10 @@ XCB top bottom sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 * The charge device's well rides on the top plate, so it blocks once the plate is lifted.
 XMC vdd gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
-+ ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
+* 0.5/0.15: slow enough that the input device is off before the bottom plate has moved far,
+* so that turning off pulls little charge out of IN
+XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
++ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
 
 * LIFT WHILE ON
 * on_late pulls the pass device's gate to the bottom plate, then the switch gate holds it there.

@@ -32,12 +32,14 @@ Xdd1 drive_s vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
 Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
-Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__nand2_2
-* The pull-ups of the MSB and S drivers take over two gate delays before the pull-downs. The PMOS
-* on VREF turns on late at ss, -40 C, so bit 9 would otherwise be dragged down with the falling
-* plates.
-Xen3 drive_d1 drive_d2 vss vss vdd vdd msb_up_b sky130_fd_sc_hd__nand2_2
-Xen4 msb_up_b vss vss vdd vdd msb_up sky130_fd_sc_hd__inv_4
+Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_early_b sky130_fd_sc_hd__nand2_2
+Xen2 msb_en_early_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
+* The pull-downs take their enable three gates after the pull-ups, because the NAND of the
+* pull-up side is slower than the NOR of the pull-down side; bit 9 was dragged down with the
+* falling plates when they shared one enable.
+Xen3 msb_en vss vss vdd vdd msb_en_d1 sky130_fd_sc_hd__inv_4
+Xen4 msb_en_d1 vss vss vdd vdd msb_en_d2 sky130_fd_sc_hd__inv_4
+Xen5 msb_en_d2 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__inv_4
 
 * CODE
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
@@ -89,16 +91,16 @@ Xtbp6_0 inp_s bp6 gate_p vss sample_switch
 Xtbp6_1 inp_s bp6 gate_p vss sample_switch
 Xtbp5_0 inp_s bp5 gate_p vss sample_switch
 Xtsp_0 inp_s sp gate_p vss sample_switch
-Xdp9a d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
-Xdp9b d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
-Xdp9c d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
-Xdp9d d9 msb_up msb_en_b bp9 vref vdd vss plate_driver
-Xdp8a d8 msb_up msb_en_b bp8 vref vdd vss plate_driver
-Xdp8b d8 msb_up msb_en_b bp8 vref vdd vss plate_driver
-Xdp7 d7 msb_up msb_en_b bp7 vref vdd vss plate_driver
-Xdp6 d6 msb_up msb_en_b bp6 vref vdd vss plate_driver
-Xdp5 d5 msb_up msb_en_b bp5 vref vdd vss plate_driver
-Xdps vss msb_up msb_en_b sp vref vdd vss plate_driver
+Xdp9a d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9b d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9c d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp9d d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
+Xdp8a d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
+Xdp8b d8 msb_en msb_en_b bp8 vref vdd vss plate_driver
+Xdp7 d7 msb_en msb_en_b bp7 vref vdd vss plate_driver
+Xdp6 d6 msb_en msb_en_b bp6 vref vdd vss plate_driver
+Xdp5 d5 msb_en msb_en_b bp5 vref vdd vss plate_driver
+Xdps vss msb_en msb_en_b sp vref vdd vss plate_driver
 Xdp4a d4 vdd vss bp4 vref vdd vss plate_driver
 Xdp4b d4 vdd vss bp4 vref vdd vss plate_driver
 Xdp4c d4 vdd vss bp4 vref vdd vss plate_driver
@@ -149,16 +151,16 @@ Xtbn6_0 inn_s bn6 gate_n vss sample_switch
 Xtbn6_1 inn_s bn6 gate_n vss sample_switch
 Xtbn5_0 inn_s bn5 gate_n vss sample_switch
 Xtsn_0 inn_s sn gate_n vss sample_switch
-Xdn9a vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
-Xdn9b vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
-Xdn9c vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
-Xdn9d vdd msb_up msb_en_b bn9 vref vdd vss plate_driver
-Xdn8a vss msb_up msb_en_b bn8 vref vdd vss plate_driver
-Xdn8b vss msb_up msb_en_b bn8 vref vdd vss plate_driver
-Xdn7 vss msb_up msb_en_b bn7 vref vdd vss plate_driver
-Xdn6 vss msb_up msb_en_b bn6 vref vdd vss plate_driver
-Xdn5 vss msb_up msb_en_b bn5 vref vdd vss plate_driver
-Xdns vss msb_up msb_en_b sn vref vdd vss plate_driver
+Xdn9a vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9b vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9c vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn9d vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
+Xdn8a vss msb_en msb_en_b bn8 vref vdd vss plate_driver
+Xdn8b vss msb_en msb_en_b bn8 vref vdd vss plate_driver
+Xdn7 vss msb_en msb_en_b bn7 vref vdd vss plate_driver
+Xdn6 vss msb_en msb_en_b bn6 vref vdd vss plate_driver
+Xdn5 vss msb_en msb_en_b bn5 vref vdd vss plate_driver
+Xdns vss msb_en msb_en_b sn vref vdd vss plate_driver
 Xdn4a vss vdd vss bn4 vref vdd vss plate_driver
 Xdn4b vss vdd vss bn4 vref vdd vss plate_driver
 Xdn4c vss vdd vss bn4 vref vdd vss plate_driver
@@ -197,7 +199,7 @@ Cwrstb rst_b vss 20f
 Cwsample sample vss 15f
 Cwgatep gate_p vss 10f
 Cwgaten gate_n vss 10f
-Cwen msb_up vss 15f
+Cwen msb_en vss 15f
 Cwenb msb_en_b vss 15f
 .ends sar_analog
 
