@@ -23,11 +23,11 @@ XMPD2 down en_b down_stack vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1
 
 * OUTPUT STAGE ON VREF
 * The PMOS sits in its own well at VREF, so it has no body effect, and a gate at VDD
-* holds it off. It is a low-Vt 12/0.35 (the shortest low-Vt PMOS), because a standard PMOS
-* with 1.5 V of drive turns on late at ss, -40 C: when every MSB driver took its plate at
-* once, bit 9 was dragged down with the falling plates.
-XMPO out up vref vref sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=2
-+ ad=1.74 as=3.48 pd=7.74 ps=15.48 nrd=0.024 nrs=0.024 sa=0 sb=0 sd=0
+* holds it off. 8/0.15 gives about 1.6 kOhm at ss, -40 C, a time constant near 1 ns
+* on the 16-unit group, which is the largest load that one size serves. A low-Vt PMOS
+* held off by only VDD - VREF leaked 5 uA at ff, 125 C, 1.62 V into the tracking plates.
+XMPO out up vref vref sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2
++ ad=1.16 as=2.32 pd=5.16 ps=10.32 nrd=0.036 nrs=0.036 sa=0 sb=0 sd=0
 * 1.4/0.15 matches the PMOS. Plates that fall faster than the bit 9 plate rises drag
 * the floating top plate below ground at the sampling edge.
 XMNO out down vss vss sky130_fd_pr__nfet_01v8 W=1.4 L=0.15 nf=1
