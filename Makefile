@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim bench/long_runs.toml -j 2
 CROSSING_BENCHES := comparator switches dacstep droop codes
 
-.PHONY: all logic cdac mag plot typ corners dacstep supply model trimsearch droop switches comparator flow crossings sine test signoff layout datasheet clean
+.PHONY: all logic cdac mag plot typ corners dacstep supply model trimsearch droop switches edges comparator flow crossings sine test signoff layout datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -61,6 +61,11 @@ droop:
 # BLOCK BENCHES
 switches:
 	$(SIM) switches --corner ss_cold --at vdd=1.62,1.98
+	$(SIM) switches --corner ff_hot --at vdd=1.62,1.98
+
+edges:
+	$(SIM) edges --corner ss_cold
+	$(SIM) edges --corner ff_hot --at vdd=1.62
 
 comparator:
 	$(SIM) comparator --corner tt
