@@ -89,9 +89,8 @@ def deck(env):
     ports = " ".join(f"y{side} x{side} " + " ".join(f"b{side}{bit}" for bit in BITS) + f" s{side} "
                      + " ".join(f"t{side}{bit}" for bit in range(3, -1, -1)) for side in SIDES)
     lines += ["", f"Xarray {ports} 0 cdac_array", f"Xwires {ports} 0 cdac_wires"]
-    lines.append("Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates")
-    for side in SIDES:
-        lines += [f"Xtrim_{side}{bit} t{side}{bit} trim{bit} 0 trim_switch" for bit in range(3, -1, -1)]
+    lines += ["Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates",
+              "Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 0 trim_bank"]
     # Held in reset, the comparator loads the top plates as it does between decisions.
     lines += ["Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "",
               f".save {' '.join(f'v({node})' for node in sorted(saved))}",

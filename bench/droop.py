@@ -92,9 +92,8 @@ def deck(env, trim, levels=LEVELS):
     ports = " ".join(f"y{side} x{side} " + " ".join(f"b{side}{bit}" for bit in block_weights.BITS) + f" s{side} "
                      + " ".join(f"t{side}{bit}" for bit in range(3, -1, -1)) for side in block_weights.SIDES)
     lines += ["", f"Xarray {ports} 0 cdac_array", f"Xwires {ports} 0 cdac_wires",
-              "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates"]
-    for side in block_weights.SIDES:
-        lines += [f"Xtrim_{side}{bit} t{side}{bit} trim{bit} 0 trim_switch" for bit in range(3, -1, -1)]
+              "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates",
+              "Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 0 trim_bank"]
     lines += ["Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "", control(levels), ".end", ""]
     return "\n".join(lines)
 

@@ -110,10 +110,6 @@ Xdp3b d3 vdd vss bp3 vref vdd vss plate_driver
 Xdp2 d2 vdd vss bp2 vref vdd vss plate_driver
 Xdp1 d1 vdd vss bp1 vref vdd vss plate_driver
 Xdp0 d0 vdd vss bp0 vref vdd vss plate_driver
-Xwp3 tp3 trim3 vss trim_switch
-Xwp2 tp2 trim2 vss trim_switch
-Xwp1 tp1 trim1 vss trim_switch
-Xwp0 tp0 trim0 vss trim_switch
 
 * N SIDE
 * Same array held at code 512: bit 9 at VREF, every other plate at VSS.
@@ -170,10 +166,9 @@ Xdn3b vss vdd vss bn3 vref vdd vss plate_driver
 Xdn2 vss vdd vss bn2 vref vdd vss plate_driver
 Xdn1 vss vdd vss bn1 vref vdd vss plate_driver
 Xdn0 vss vdd vss bn0 vref vdd vss plate_driver
-Xwn3 tn3 trim3 vss trim_switch
-Xwn2 tn2 trim2 vss trim_switch
-Xwn1 tn1 trim1 vss trim_switch
-Xwn0 tn0 trim0 vss trim_switch
+
+* TRIM BANKS
+Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 vss trim_bank
 
 * TOP PLATES
 Xtop yp xp yn xn inn rst rst_b vdd vss top_plates
@@ -253,3 +248,15 @@ Xboot inn top_gate rst vdd vss bootstrap
 Xrp yp xp inn top_gate rst rst_b vdd vss top_reset
 Xrn yn xn inn top_gate rst rst_b vdd vss top_reset
 .ends top_plates
+
+* The trim switches of both sides, which the block benches of the array share with the converter.
+.subckt trim_bank tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 vss
+Xwp3 tp3 trim3 vss trim_switch
+Xwp2 tp2 trim2 vss trim_switch
+Xwp1 tp1 trim1 vss trim_switch
+Xwp0 tp0 trim0 vss trim_switch
+Xwn3 tn3 trim3 vss trim_switch
+Xwn2 tn2 trim2 vss trim_switch
+Xwn1 tn1 trim1 vss trim_switch
+Xwn0 tn0 trim0 vss trim_switch
+.ends trim_bank

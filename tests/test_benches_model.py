@@ -123,7 +123,7 @@ def test_deck_measures_what_the_parser_reads():
     needed = set(simulated_values({side: {code: [0.1] * 11 for code in block_weights.MEASURED} for side in "pn"}))
     assert needed == measured
     assert text.startswith("CDAC weights") and text.rstrip().endswith(".end")
-    assert len(re.findall(r"(?m)^Xtrim_[pn]\d ", text)) == 8
+    assert len(re.findall(r"(?m)^Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 0 trim_bank$", text)) == 1
     assert len(re.findall(r"(?m)^Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates$", text)) == 1
 
 
