@@ -260,6 +260,26 @@ foreach side {p n} {
             dict set y_rows $row $side
         }
     }
+    dict set side_reaches $side $reaches
+    dict set side_strips $side $y_strips
+}
+
+# Every trunk, the X and Y trunks and the Y trunk's shield run to the same height on both sides.
+# The N rows sit one pitch off the P rows, so each side's own top would differ by a row.
+set reaches [dict get $side_reaches p]
+dict for {net top} [dict get $side_reaches n] {
+    dict set reaches $net [expr {max($top, [dict get $reaches $net])}]
+}
+set shield_high -2.0
+foreach strip [concat [dict get $side_strips p] [dict get $side_strips n]] {
+    set shield_high [expr {max($shield_high, [lindex $strip 0] + 1.2)}]
+}
+
+foreach side {p n} {
+    set mirror [expr {$side eq "n"}]
+    set plane_left [expr {$trunk_start - $trunk_pitch * [llength $trunks] - 0.2}]
+    set x_trunk [expr {$plane_left - 0.6}]
+    set y_trunk [expr {$x_trunk - 4.0}]
 
     # TRUNKS
     set bottom -2.0
@@ -289,33 +309,45 @@ foreach side {p n} {
     place_label y$side metal4 [expr {$y_trunk - 1.0}] $bottom $y_trunk [expr {$bottom + 0.5}]
 
     # SHIELD
-    # Grounded met5 over every Y strip and the Y trunk, tied to the ring's dummy top plates.
-    set shield_low $top
-    set shield_high $bottom
-    foreach strip $y_strips {
-        lassign $strip y0 reach
-        set mid [expr {$y0 + 0.4}]
-        rect m5 [expr {$y_trunk - 1.3}] [expr {$mid - 0.8}] [expr {$reach + 0.3}] [expr {$mid + 0.8}]
-        rect m5 2.0 $mid 6.0 [expr {$y0 + 5.0}]
-        rect via4 [expr {4.0 - 0.59}] [expr {$y0 + 3.4}] [expr {4.0 + 0.59}] [expr {$y0 + 4.58}]
-        set shield_low [expr {min($shield_low, $mid - 0.8)}]
-        set shield_high [expr {max($shield_high, $mid + 0.8)}]
-    }
+    # Grounded met5 over the Y trunk; the bands over the Y strips follow below.
     rect m5 [expr {$y_trunk - 1.3}] $bottom [expr {$y_trunk + 0.3}] $shield_high
 }
 set mirror 0
 place_label vss metal3 2.0 2.0 6.0 5.0
 
+# SHIELD BANDS
+# Grounded met5 over every Y strip, tied to the ring's dummy top plates at both ends. Every gap
+# gets its band across both trunk regions, whether it holds a Y strip or not, because the band's
+# edge loads the X strip below it and would otherwise load only the X strips of some rows.
+set band_left [expr {$y_trunk - 1.3}]    ;# unmirrored, alike for both sides
+for {set row 0} {$row <= $cells - 2} {incr row} {
+    set y0 [expr {($row + 1) * $pitch}]
+    set mid [expr {$y0 + 0.4}]
+    rect m5 $band_left [expr {$mid - 0.8}] [expr {$width - $band_left}] [expr {$mid + 0.8}]
+    foreach x0 [list 0 [expr {$width - $pitch}]] {
+        rect m5 [expr {$x0 + 2.0}] $mid [expr {$x0 + 6.0}] [expr {$y0 + 5.0}]
+        rect via4 [expr {$x0 + 4.0 - 0.59}] [expr {$y0 + 3.4}] [expr {$x0 + 4.0 + 0.59}] [expr {$y0 + 4.58}]
+    }
+}
+
 # GUARDS
-# Every X strip has a VSS guard above it, which keeps it off the other side's Y strip and loads
-# both sides alike. A guard leaves its gap through the ring column that the X strip does not
-# cross on one end, upward, and through the other going down, each time to a ring dummy.
-for {set row 0} {$row < 12} {incr row} {
-    if {![dict exists $x_rows $row]} { continue }
+# Every gap between rows, and between the ring and the first and last rows, holds a VSS guard,
+# so that every X strip has one above it and every Y strip one below, whatever the side of the
+# neighbouring row. This keeps an X strip off the other side's Y strip and loads both sides
+# alike. A guard leaves its gap through the ring column that the X strip does not cross on one
+# end, upward, and through the other going down, each time to a ring dummy; in a gap without an
+# X strip the Y strip of the row above takes its place.
+for {set row -1} {$row < 12} {incr row} {
     set y0 [expr {($row + 1) * $pitch}]
     lassign [guard_span $y0] g1 g2
     rect m4 2.0 $g1 [expr {$width - 2.0}] $g2
-    set low_side [dict get $x_rows $row]
+    if {[dict exists $x_rows $row]} {
+        set low_side [dict get $x_rows $row]
+    } elseif {[dict exists $y_rows [expr {$row + 1}]]} {
+        set low_side [expr {[dict get $y_rows [expr {$row + 1}]] eq "p" ? "n" : "p"}]
+    } else {
+        set low_side p
+    }
     set up_x [expr {$low_side eq "p" ? 3.0 : $width - 5.0}]
     set down_x [expr {$low_side eq "p" ? $width - 5.0 : 3.0}]
     rect m4 $up_x $g1 [expr {$up_x + 2.0}] [expr {$y0 + $pitch + 2.0}]
