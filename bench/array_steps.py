@@ -49,6 +49,7 @@ def deck(env, code):
 
     lines = [harness.deck_head(env, f"cdac_array alone, group weights at trim code {code}"),
              f'.include "{harness.ROOT}/circuit/top_reset.spice"',
+             f'.include "{harness.ROOT}/circuit/bootstrap.spice"',
              f'.include "{harness.ROOT}/circuit/comparator.spice"',
              *stimulus.supplies(vdd, vref), *stimulus.analog("inn", [(0, INN)], "1k"), "Cwinn inn 0 40f", ""]
     for (side, group), events in plates.items():
