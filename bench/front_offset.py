@@ -8,7 +8,10 @@ import harness  # noqa: E402
 import stimulus  # noqa: E402
 
 LEVELS = (0.0, 0.4, 0.75, 1.5)
-HOLD, TRACK, SETTLE = 30e-9, 150e-9, 60e-9
+# The hold must recharge the bootstraps and the tracking must last the converter's three cycles.
+# A 30 ns hold and 150 ns of tracking left the boost capacitors part-charged and read up to 68 mV
+# at INN = 1.5 V at ss_cold; holds of 150 and 400 ns read alike.
+HOLD, TRACK, SETTLE = 150e-9, 460e-9, 60e-9
 BITS = range(9, -1, -1)
 START_TOLERANCE = 5e-3         # top plates at INN before the sampling edge
 
