@@ -9,21 +9,28 @@ INP and INN are sampled on the bottom plates of two identical split capacitor DA
 top plates are held at INN. The P side then runs the binary search and the N side holds code
 512, and a StrongARM comparator decides between the two top plates. Each DAC has a five-bit
 MSB array and a five-bit LSB array of 31 units of 50 fF with no termination unit, joined by a
-bridge capacitor drawn 6% above its ideal value. A four-bit bank of switched capacitors (0.25,
-0.5, 1 and 2 units) on the LSB-array node lowers the LSB array's weight in steps of about
-0.25 LSB (scale-down trim). A production tester sets the TRIM pins from the converter's own
-codes, by the search in `model/trim.py`. The plate drivers are repeated in proportion to their
-plates (four on each 16-unit group, two on each 8-unit group), so each side has 19.
+bridge capacitor drawn above its ideal value. A four-bit bank of switched capacitors on the
+LSB-array node lowers the LSB array's weight in steps of about 0.2 LSB (scale-down trim). A
+production tester sets the TRIM pins from the converter's own codes, by the search in
+`model/trim.py`.
+
+Every sampling switch and the top-plate reset are standard-Vt NMOS devices whose gates a
+bootstrap lifts to the input plus about 0.94 VDD, so their resistance is flat over 0 to 1.5 V
+and their leakage stays low at 125 C. There is one sampling switch a capacitor unit, behind a
+10 kOhm poly resistor a bank, and one bootstrap for each bank and one for both top-plate
+resets. The plate drivers run from VREF and are repeated in proportion to their plates. The
+CDAC unit array is drawn (`layout/cdac_array.tcl`), and every converter bench simulates its
+extracted netlist.
 
 ```
- INP ── sample_tg x6 ──┐                    VREF ── plate_driver x19 ──┐
-                       v                                               v
-     ┌── P: MSB 16 8 4 2 1, S ── YP ── Cb ── XP ── LSB 16 8 4 2 1, trim 2 1 1/2 1/4 ── trim_switch x4 ── TRIM[3:0]
-     │    top_reset: YP to INN, XP to VSS  │
+ INP ── 10k ── sample_switch x32 ──┐              VREF ── plate_driver x19 ──┐
+        bootstrap ─────────────────┤                                        v
+     ┌── P: MSB 16 8 4 2 1, S ── YP ── Cb ── XP ── LSB 16 8 4 2 1, trim bank ── trim_switch x4 ── TRIM[3:0]
+     │    top_reset (bootstrapped): YP to INN, XP to VSS │
 INN ─┤                          comparator (StrongARM and SR latch) ── sar_ctrl ── DATA[9:0], VALID
-     │    top_reset: YN to INN, XN to VSS  │                              │ phases, P code
-     └── N: same array, code 512 ───── YN ─┘                              │
- INN ── sample_tg x6 ──┘                         CLK, RST_N, EN ──────────┘
+     │    top_reset (bootstrapped): YN to INN, XN to VSS │                │ phases, P code
+     └── N: same array, code 512 ───── YN ─┘                            │
+ INN ── 10k ── sample_switch x32 ──┘              CLK, RST_N, EN ───────┘
 ```
 
 ## Ports

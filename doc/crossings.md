@@ -19,7 +19,7 @@ Each crossing runs the shortest bench of each block and the codes bench:
 | Bench | Blocks | What it shows at a crossing |
 |---|---|---|
 | comparator | comparator | decision time at 0.68 and 0.82 V common mode, offset, kickback |
-| switches | sample_tg, top_reset | switch resistance over 0 to 1.5 V |
+| switches | sample_switch, sample_resistor, bootstrap, top_reset | switch resistance, time constants and leakage over 0 to 1.5 V |
 | dacstep | plate_driver, cdac_array, trim_switch | DAC steps at the 31 MSB transitions with the searched trim |
 | droop | top_reset, trim_switch, the model path | droop of YP - YN at INN = 0, 0.75 and 1.5 V, and the sampling-edge offset at each INN |
 | codes | the whole converter | the eight pairs at INN = 0, 0.4, 0.75 and 1.5 V, and the node extremes |
