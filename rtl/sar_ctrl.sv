@@ -17,14 +17,24 @@ module sar_ctrl (
 
   localparam logic [3:0] FirstTrial = 4'd3;
   localparam logic [3:0] LastCycle  = 4'd12;
+  localparam logic [9:0] FirstCode  = 10'b10_0000_0000;
+  localparam logic [9:0] MsbMask    = 10'b11111_00000;
 
   // STATE
-  logic       busy;         // a conversion is running
-  logic [3:0] cycle;        // 0 to 12 while busy
-  logic       finishing;    // cycle 12 of a running conversion
-  logic       drive_late;   // drive, half a cycle later
+  logic       busy;           // a conversion is running
+  logic [3:0] cycle;          // 0 to 12 while busy
+  logic       finishing;      // cycle 12 of a running conversion
+  logic       deciding;       // cycles 3 to 12 of a running conversion
+  logic       deciding_late;  // deciding, half a cycle later
+  logic       reset_once;     // at least one rising edge seen in reset
+  logic       reset_twice;    // at least two
 
   // NEXT STATE
+  // Reset is synchronous, so that no plate moves between clock edges. Its
+  // first two edges run a short tracking phase, which takes the plates from
+  // whatever code they held to the input under top_reset, and its third edge
+  // ends it as r3 does, with the first trial code. From then on the plates
+  // hold and both switches stay open, so the bootstraps charge.
   logic       busy_next;
   logic [3:0] cycle_next;
   logic       tracking_next;
@@ -32,14 +42,20 @@ module sar_ctrl (
   logic [9:0] dac_next;
 
   always_comb begin
-    if (!busy || cycle == LastCycle) begin
-      busy_next  = en;
-      cycle_next = 4'd0;
+    if (!rst_n) begin
+      busy_next     = 1'b0;
+      cycle_next    = 4'd0;
+      tracking_next = !reset_twice;
     end else begin
-      busy_next  = 1'b1;
-      cycle_next = cycle + 4'd1;
+      if (!busy || cycle == LastCycle) begin
+        busy_next  = en;
+        cycle_next = 4'd0;
+      end else begin
+        busy_next  = 1'b1;
+        cycle_next = cycle + 4'd1;
+      end
+      tracking_next = busy_next && cycle_next < FirstTrial;
     end
-    tracking_next = !busy_next || cycle_next < FirstTrial;
   end
 
   // Bit 12 - cycle is under trial in cycles 3 to 12.
@@ -51,60 +67,57 @@ module sar_ctrl (
   always_comb begin
     // The whole code holds for the first cycle of tracking, while top_reset
     // takes X to ground, and the MSB bits hold to the end of tracking, while
-    // their drivers let go. The LSB plates return to VSS from r1.
-    if (tracking_next && cycle_next == 4'd0)
+    // their drivers let go. The LSB plates return to VSS from r1. Outside a
+    // conversion and its tracking the code holds.
+    if (!rst_n) begin
+      if (!reset_once)
+        dac_next = dac;
+      else if (tracking_next)
+        dac_next = dac & MsbMask;
+      else
+        dac_next = FirstCode;
+    end else if (tracking_next && !track)
       dac_next = dac;
     else if (tracking_next)
-      dac_next = dac & 10'b11111_00000;
-    else if (cycle_next == FirstTrial)
-      dac_next = 10'b10_0000_0000;
+      dac_next = dac & MsbMask;
+    else if (track)
+      dac_next = FirstCode;
+    else if (!busy_next)
+      dac_next = dac;
     else
       dac_next = (dac & ~trial) | (trial & {10{comp}}) | (trial >> 1);
   end
 
   // SEQUENCER AND SAR REGISTER
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      busy      <= 1'b0;
-      cycle     <= 4'd0;
-      finishing <= 1'b0;
-      dac       <= '0;
-    end else begin
-      busy      <= busy_next;
-      cycle     <= cycle_next;
-      finishing <= busy_next && cycle_next == LastCycle;
-      dac       <= dac_next;
-    end
+  always_ff @(posedge clk) begin
+    reset_once  <= !rst_n;
+    reset_twice <= !rst_n && reset_once;
+    busy        <= busy_next;
+    cycle       <= cycle_next;
+    finishing   <= busy_next && cycle_next == LastCycle;
+    deciding    <= busy_next && !tracking_next;
+    dac         <= dac_next;
   end
 
   // PHASE OUTPUTS
   // Each phase has its own flip-flop so that the analog block sees three
   // independent edges. The synthesis script keeps them from being merged.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      track   <= 1'b1;
-      top_rst <= 1'b1;
-      drive   <= 1'b0;
-    end else begin
-      track   <= tracking_next;
-      top_rst <= tracking_next;
-      drive   <= !tracking_next;
-    end
+  always_ff @(posedge clk) begin
+    track   <= tracking_next;
+    top_rst <= tracking_next;
+    drive   <= !tracking_next;
   end
 
   // COMPARATOR CLOCK
-  // drive is high in cycles 3 to 12, and drive_late from f3 to f0. The AND
-  // needs both, so at f0, where clk falls as drive_late falls, drive is
-  // already low and holds the output. At every other edge one input moves
-  // alone, or two move the same way (f3, r0), so no runt pulse can form.
-  always_ff @(negedge clk or negedge rst_n) begin
-    if (!rst_n)
-      drive_late <= 1'b0;
-    else
-      drive_late <= drive;
-  end
+  // deciding is high in cycles 3 to 12, and deciding_late from f3 to f0. The
+  // AND needs both, so at f0, where clk falls as deciding_late falls,
+  // deciding is already low and holds the output. At every other edge one
+  // input moves alone, or two move the same way (f3, r0, and the first edge
+  // of a reset), so no runt pulse can form.
+  always_ff @(negedge clk)
+    deciding_late <= deciding;
 
-  assign comp_clk = drive & drive_late & ~clk;
+  assign comp_clk = deciding & deciding_late & ~clk;
 
   // OUTPUT REGISTER
   always_ff @(posedge clk or negedge rst_n) begin

@@ -248,5 +248,6 @@ def test_built_netlist(built):
             if pin in ("Q", "X", "Y"):
                 drivers[node] = kind
     # Each phase comes from a flip-flop of its own.
-    assert "dfstp" in drivers["track"] and "dfstp" in drivers["top_rst"]
-    assert "dfrtp" in drivers["drive"]
+    # Reset reaches them through their D inputs only.
+    for phase in ("track", "top_rst", "drive"):
+        assert "dfxtp" in drivers[phase], phase

@@ -1,4 +1,4 @@
-// Reset test of sar_ctrl: counts outputs that are unknown during and after reset.
+// Reset test of sar_ctrl: counts outputs that are unknown after reset.
 `timescale 1ns/1ps
 
 module sar_ctrl_reset_tb;
@@ -49,24 +49,36 @@ module sar_ctrl_reset_tb;
     samples++;
   endtask
 
-  always @(clk) if (rst_n !== 1'bx) #(Settle) sample();
+  // Reset is synchronous, so the phases and the code become known at the
+  // third clock edge in reset. Sampling starts when reset is first released.
+  logic released = 1'b0;
+
+  always @(posedge rst_n) released = 1'b1;
+  always @(clk) if (released) #(Settle) sample();
 
   // STIMULUS
   // rst_n starts unknown, so that its fall is an event.
   initial begin
     #(1.0) rst_n = 1'b0;
-    #(10.0) sample();
-    #(5 * 2 * HalfPeriod + 32.0) rst_n = 1'b1;
+    #(5 * 2 * HalfPeriod + 42.0) rst_n = 1'b1;
+    #(1.0) sample();
 
     // Idle after reset, then three conversions and idle again.
     #(2 * 2 * HalfPeriod) en = 1'b1;
     #(3 * 13 * 2 * HalfPeriod) en = 1'b0;
     #(20 * 2 * HalfPeriod);
 
-    // Reset again in the middle of a conversion.
+    // Reset again in the middle of a conversion, for two edges, so that the
+    // next conversion starts from the tracking that reset began.
     en = 1'b1;
     #(7 * 2 * HalfPeriod + 9.0) rst_n = 1'b0;
     #(2 * 2 * HalfPeriod) rst_n = 1'b1;
+    #(15 * 2 * HalfPeriod);
+
+    // Reset again during a conversion, held beyond its tracking.
+    #(10 * 2 * HalfPeriod) rst_n = 1'b0;
+    #(6 * 2 * HalfPeriod) rst_n = 1'b1;
+    en = 1'b0;
     #(15 * 2 * HalfPeriod);
 
     $display("samples = %0d", samples);

@@ -68,9 +68,16 @@ module sar_ctrl_tb;
   endtask
 
   // REFERENCE SEQUENCE
+  // Outside a conversion the plates hold ref_held. Reset tracks for two
+  // edges and then holds the first trial code.
+  localparam logic [9:0] FirstCode = 10'b10_0000_0000;
+
   logic   ref_busy = 1'b0;
   integer ref_cycle = 0;
   integer ref_code = 0;
+  logic   ref_tracking = 1'b0;
+  logic   ref_known = 1'b0;
+  integer ref_reset_edges = 0;
   logic   ref_valid = 1'b0;
   logic [9:0] ref_data = '0;
   logic [4:0] ref_msb = '0;
@@ -91,45 +98,69 @@ module sar_ctrl_tb;
     return (10'(code) & ~((10'd1 << (13 - cycle)) - 10'd1)) | (10'd1 << (12 - cycle));
   endfunction
 
-  // Step the reference at a rising edge, with en as the DUT samples it.
+  // Step the reference at a rising edge, with en and rst_n as the DUT samples them.
   task automatic reference_edge();
-    ref_valid = ref_busy && ref_cycle == 12;
-    if (ref_valid) begin
-      ref_data = 10'(ref_code);
-      ref_msb = ref_data[9:5];
-      ref_held = {ref_data[9:1], 1'b1};
-      conversions++;
-      expected_rises = 10;
-      expected_edges = 2;
-    end
-    if (!ref_busy || ref_cycle == 12) begin
-      ref_busy  = en;
+    logic was_tracking;
+    was_tracking = ref_tracking;
+
+    if (!rst_n) begin
+      if (ref_busy)
+        ref_held = expected_dac(ref_cycle, ref_code);
+      ref_busy = 1'b0;
       ref_cycle = 0;
-      if (en) begin
-        ref_code = codes.size() > 0 ? codes.pop_front() : ($random(seed) & 1023);
-        input_code = ref_code;
+      ref_valid = 1'b0;
+      ref_reset_edges++;
+      ref_tracking = ref_reset_edges < 3;
+      if (ref_reset_edges == 2)
+        ref_held = {ref_held[9:5], 5'b0};
+      if (ref_reset_edges >= 3) begin
+        ref_held = FirstCode;
+        ref_known = 1'b1;
       end
     end else begin
-      ref_cycle++;
-      if (ref_cycle == 3) begin
-        check_edges();
-        clear_edges();
+      ref_reset_edges = 0;
+      ref_valid = ref_busy && ref_cycle == 12;
+      if (ref_valid) begin
+        ref_data = 10'(ref_code);
+        ref_held = {ref_data[9:1], 1'b1};
+        conversions++;
       end
+      if (!ref_busy || ref_cycle == 12) begin
+        ref_busy  = en;
+        ref_cycle = 0;
+        if (en) begin
+          ref_code = codes.size() > 0 ? codes.pop_front() : ($random(seed) & 1023);
+          input_code = ref_code;
+          ref_msb = ref_held[9:5];
+        end
+      end else begin
+        ref_cycle++;
+        if (ref_cycle == 3) begin
+          check_edges();
+          clear_edges();
+        end
+      end
+      ref_tracking = ref_busy && ref_cycle < 3;
     end
+
+    if (ref_tracking != was_tracking)
+      expected_edges++;
+    if (ref_busy && ref_cycle >= 3)
+      expected_rises++;
   endtask
 
   task automatic check_outputs(input logic second_half);
-    logic tracking;
-    tracking = !ref_busy || ref_cycle < 3;
-    check(track === tracking, $sformatf("track %b in cycle %0d", track, ref_cycle));
-    check(top_rst === tracking, $sformatf("top_rst %b in cycle %0d", top_rst, ref_cycle));
-    check(drive === !tracking, $sformatf("drive %b in cycle %0d", drive, ref_cycle));
-    check(comp_clk === (second_half && !tracking),
+    check(valid === ref_valid, $sformatf("valid %b in cycle %0d", valid, ref_cycle));
+    check(data === ref_data, $sformatf("data %0d, expected %0d", data, ref_data));
+    if (!ref_known)
+      return;
+    check(track === ref_tracking, $sformatf("track %b in cycle %0d", track, ref_cycle));
+    check(top_rst === ref_tracking, $sformatf("top_rst %b in cycle %0d", top_rst, ref_cycle));
+    check(drive === !ref_tracking, $sformatf("drive %b in cycle %0d", drive, ref_cycle));
+    check(comp_clk === (second_half && ref_busy && ref_cycle >= 3),
           $sformatf("comp_clk %b in half %0d of cycle %0d", comp_clk, second_half, ref_cycle));
     check(dac === expected_dac(ref_cycle, ref_code),
           $sformatf("dac %b in cycle %0d, code %0d", dac, ref_cycle, ref_code));
-    check(valid === ref_valid, $sformatf("valid %b in cycle %0d", valid, ref_cycle));
-    check(data === ref_data, $sformatf("data %0d, expected %0d", data, ref_data));
   endtask
 
   // CLOCK
@@ -148,19 +179,16 @@ module sar_ctrl_tb;
     repeat (count) tick();
   endtask
 
-  task automatic reset_pulse();
+  // Reset for a number of clock edges. valid and data clear at once, and
+  // nothing else moves before the first edge.
+  task automatic reset_pulse(input integer edges);
     #(13.0) rst_n = 1'b0;
-    ref_busy = 1'b0;
-    ref_cycle = 0;
     ref_valid = 1'b0;
     ref_data = '0;
-    ref_msb = '0;
-    ref_held = '0;
-    #(5.0) check(track === 1 && top_rst === 1 && drive === 0 && comp_clk === 0 &&
-                 dac === 0 && data === 0 && valid === 0, "outputs in reset");
-    #(20.0) rst_n = 1'b1;
-    clear_edges();
-    #(HalfPeriod * 2 - 38.0);
+    #(5.0) check(data === 0 && valid === 0, "outputs in reset");
+    #(HalfPeriod * 2 - 18.0);
+    ticks(edges);
+    rst_n = 1'b1;
   endtask
 
   // STIMULUS
@@ -173,24 +201,26 @@ module sar_ctrl_tb;
     $timeformat(-9, 1, " ns", 12);
 
     // Reset with en high: the first frame must convert the first code.
-    // rst_n starts unknown, so that its fall is an event.
+    // rst_n starts unknown, so that its fall is an event. The phases and
+    // the code are unknown until the third edge in reset.
     en = 1'b1;
     #(1.0) rst_n = 1'b0;
-    #(HalfPeriod / 2) rst_n = 1'b1;
+    #(HalfPeriod * 2 - 1.0);
+    ticks(3);
+    rst_n = 1'b1;
     clear_edges();
-    #(HalfPeriod * 2 - HalfPeriod / 2 - 1.0);
     check(valid === 0 && data === 0, "outputs after reset");
     ticks(13 * 34);
     expected_published += 34;
 
-    // EN low at r0: stays in tracking until en returns.
+    // EN low at r0: the plates hold until en returns.
     en = 1'b0;
     ticks(13 + 7);
     en = 1'b1;
     ticks(13 * 2);
     expected_published += 2;
 
-    // EN pulse for one edge: one conversion, then tracking.
+    // EN pulse for one edge: one conversion, then the plates hold.
     ticks(12);
     en = 1'b0;
     ticks(1);
@@ -213,7 +243,7 @@ module sar_ctrl_tb;
 
     // Reset in the middle of a conversion: no publication.
     ticks(6);
-    reset_pulse();
+    reset_pulse(3);
     check(valid === 0, "valid after a reset mid-conversion");
     en = 1'b0;
     ticks(20);
@@ -227,13 +257,20 @@ module sar_ctrl_tb;
     expected_published += 1;
     en = 1'b1;
     ticks(1);
-    reset_pulse();
+    reset_pulse(3);
     en = 1'b0;
     ticks(20);
 
+    // Reset in the last cycle of a conversion, held for a long time.
+    en = 1'b1;
+    ticks(13);
+    en = 1'b0;
+    reset_pulse(20);
+    ticks(5);
+
     // Reset while idle, then a conversion of a known code from the first frame.
     codes = '{777};
-    reset_pulse();
+    reset_pulse(4);
     en = 1'b1;
     ticks(13);
     en = 1'b0;
