@@ -9,7 +9,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks clk]
 
 # comp_clk leaves through a gate with clk and rises at each falling edge of
 # clk. It is a forwarded clock, so the comparator's decision counts from it.
-# Its late latency runs through drive_late, which starts the first decision.
+# Its late latency runs through deciding_late, which starts the first decision.
 create_generated_clock -name comp_clk -source [get_ports clk] -divide_by 1 -invert [get_ports comp_clk]
 
 # PORT ELECTRICAL

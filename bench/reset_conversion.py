@@ -1,0 +1,119 @@
+"""Reset in the last cycle of a conversion on the whole converter: the extremes of the top plates and
+every bottom plate while reset runs, and the first conversion after it against the next one."""
+
+import sys
+from pathlib import Path
+
+sys.path.append(str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+import harness  # noqa: E402
+import stimulus  # noqa: E402
+import codes  # noqa: E402
+from edges import ideal_code  # noqa: E402
+from model.converter import lsb_volts  # noqa: E402
+
+CLOCK = 6.5e6
+CYCLES = 13
+RESET_CYCLES = 3               # power-up reset, as in the codes bench
+TRIM = 8                       # the nominal trim code
+# Code 1023 at INN = 0 took YP to -0.6 V when reset cleared the code while the top plates floated.
+BEFORE = (0.0, 1023)           # (INN, code) of the conversion that reset cuts
+AFTER = (1.5, 164)             # (INN, code) of the two conversions after it
+RESET_AT = 0.25                # fraction of cycle 12 at which RST_N falls
+RESET_EDGES = 4                # rising edges of CLK while RST_N is low
+NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(9, -1, -1)), "sp", "sn",
+         *(f"t{side}{bit}" for side in "pn" for bit in range(3, -1, -1))]
+
+
+def timeline(period):
+    """Start of each conversion (r0), RST_N edges and the end of the run, in seconds."""
+    first = (RESET_CYCLES + 0.25) * period
+    reset_fall = first + (CYCLES - 1 + RESET_AT) * period
+    cut_end = first + CYCLES * period                        # r0 at which the cut conversion would end
+    reset_rise = cut_end + (RESET_EDGES - 0.75) * period      # in the high phase, clear of both edges
+    after = cut_end + RESET_EDGES * period
+    return {"first": first, "reset_fall": reset_fall, "cut_end": cut_end, "reset_rise": reset_rise,
+            "after": after, "repeat": after + CYCLES * period, "end": after + 2 * CYCLES * period + 0.6 * period}
+
+
+def mid_code(pair, vref):
+    """(INN, INP) with INP in the middle of the code's step."""
+    inn, code = pair
+    return inn, inn + (code - 512 + 0.5) * lsb_volts(vref)
+
+
+def deck(env, clock_hz=CLOCK):
+    vdd = float(env["vdd"])
+    period = 1 / clock_hz
+    times = timeline(period)
+    (inn_before, inp_before), (inn_after, inp_after) = mid_code(BEFORE, env["vref"]), mid_code(AFTER, env["vref"])
+    inp = [(0, inp_before), (times["after"] + 2e-9, inp_after)]
+    inn = [(0, inn_before), (times["after"] + 2e-9, inn_after)]
+    rst_n = [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1), (times["reset_fall"], 0), (times["reset_rise"], 1)]
+    lines = [harness.deck_head(env, "reset in the last cycle of a conversion of the whole converter"),
+             f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
+             *stimulus.supplies(vdd, env["vref"]),
+             *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", inn, "2k"),
+             *stimulus.clock("clk", clock_hz, vdd, 0.25 * period),
+             # d_cosim sees no event at time 0, so reset falls after the start
+             *stimulus.logic("rst_n", rst_n, vdd),
+             *stimulus.logic("en", [(0, 1)], vdd)]
+    for bit in range(4):
+        lines += stimulus.logic(f"trim{bit}", [(0, TRIM >> bit & 1)], vdd)
+    data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
+    lines += [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
+              *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
+              f".tran 5n {times['end']:.12g}"]
+
+    # VALID must stay low from the cut conversion's r0 to the first conversion after reset.
+    lines += [f".meas tran valid_cut max v(valid) from={times['cut_end'] + 0.5 * period:.12g} "
+              f"to={times['after'] + CYCLES * period - 0.5 * period:.12g}"]
+    for index, name in enumerate(("after", "repeat")):
+        at = times[name] + CYCLES * period + 0.5 * period
+        lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]
+        lines += [f".meas tran data_{index}_{bit} find v(data{bit}) at={at:.12g}" for bit in range(10)]
+
+    # From the fall of RST_N to the end of the first tracking after it.
+    start, stop = times["reset_fall"], times["after"] + 3 * period
+    for node in NODES:
+        lines += [f".meas tran low_{node} min v(xdut.xanalog.{node}) from={start:.12g} to={stop:.12g}",
+                  f".meas tran high_{node} max v(xdut.xanalog.{node}) from={start:.12g} to={stop:.12g}"]
+    return "\n".join(lines) + "\n.end\n"
+
+
+def decode(values, vdd):
+    """The codes of the first conversion after reset and of the one after it; both must be published,
+    and the cut conversion must not be."""
+    if values["valid_cut"] > vdd / 2:
+        raise harness.BenchError("VALID rose for the conversion that reset cut")
+    found = []
+    for index in range(2):
+        if values[f"valid_{index}"] < vdd / 2:
+            raise harness.BenchError(f"conversion {index} after reset: VALID was low when its result was due")
+        found.append(sum((values[f"data_{index}_{bit}"] > vdd / 2) << bit for bit in range(10)))
+    return found
+
+
+def node_extremes(values, vdd):
+    """Lowest voltage, and highest above VDD, with the node of each, over NODES."""
+    low = min(NODES, key=lambda node: values[f"low_{node}"])
+    high = max(NODES, key=lambda node: values[f"high_{node}"])
+    return values[f"low_{low}"], low, values[f"high_{high}"] - vdd, high
+
+
+def main():
+    env = harness.environment()
+    codes.link_logic(env)
+    values = harness.run(deck(env), "reset_conversion", env["dir"])
+    vdd = float(env["vdd"])
+    after, repeat = decode(values, vdd)
+    low, _, over, _ = node_extremes(values, vdd)
+    ideal = ideal_code(*mid_code(AFTER, env["vref"]), env["vref"])
+    figures = {"node_low_v": low, "node_over_vdd_v": over, "code_after_reset": after, "code_repeat": repeat,
+               "code_ideal": ideal, "after_reset_error_lsb": abs(after - repeat), "ideal_error_lsb": abs(after - ideal)}
+    figures |= {f"{edge}_{node}_v": values[f"{edge}_{node}"] for node in NODES for edge in ("low", "high")}
+    harness.report(figures)
+
+
+if __name__ == "__main__":
+    main()
