@@ -16,7 +16,7 @@ PERIOD = 1 / bench.CLOCK
 
 # PRINTED FIGURES
 
-def code_values(found, vdd=1.8, valid=(True, True), valid_cut=0.02):
+def code_values(found, vdd=1.8, valid=(True,) * 4, valid_cut=0.02):
     values = {"valid_cut": valid_cut}
     for index, code in enumerate(found):
         values[f"valid_{index}"] = vdd if valid[index] else 0.0
@@ -26,36 +26,38 @@ def code_values(found, vdd=1.8, valid=(True, True), valid_cut=0.02):
 
 
 def test_decode_reads_both_conversions_in_order():
-    assert bench.decode(code_values([164, 677]), 1.8) == [164, 677]
-    assert bench.decode(code_values([677, 164]), 1.8) == [677, 164]
+    assert bench.decode(code_values([164, 677, 1023, 0]), 1.8) == [164, 677, 1023, 0]
+    assert bench.decode(code_values([0, 1023, 677, 164]), 1.8) == [0, 1023, 677, 164]
 
 
-@pytest.mark.parametrize("valid", [(False, True), (True, False)])
-def test_decode_needs_valid_for_each_conversion(valid):
+@pytest.mark.parametrize("missing", range(4))
+def test_decode_needs_valid_for_each_conversion(missing):
+    valid = tuple(index != missing for index in range(4))
     with pytest.raises(harness.BenchError, match="VALID was low"):
-        bench.decode(code_values([164, 164], valid=valid), 1.8)
+        bench.decode(code_values([164] * 4, valid=valid), 1.8)
 
 
 def test_decode_refuses_a_published_cut_conversion():
     with pytest.raises(harness.BenchError, match="reset cut"):
-        bench.decode(code_values([164, 164], valid_cut=1.8), 1.8)
+        bench.decode(code_values([164] * 4, valid_cut=1.8), 1.8)
 
 
 def test_decode_needs_every_measure():
-    values = code_values([164, 164])
+    values = code_values([164] * 4)
     del values["data_1_3"]
     with pytest.raises(KeyError):
         bench.decode(values, 1.8)
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_node_extremes_pick_the_worst_node(order):
+@pytest.mark.parametrize("prefix", ["", "normal_"])
+def test_node_extremes_pick_the_worst_node(order, prefix):
     values = {}
     nodes = bench.NODES[::order]
     for index, node in enumerate(nodes):
-        values[f"low_{node}"] = -0.01 * index
-        values[f"high_{node}"] = 1.5 + 0.01 * index
-    low, low_node, over, high_node = bench.node_extremes(values, 1.8)
+        values[f"{prefix}low_{node}"] = -0.01 * index
+        values[f"{prefix}high_{node}"] = 1.5 + 0.01 * index
+    low, low_node, over, high_node = bench.node_extremes(values, 1.8, prefix)
     assert low == pytest.approx(-0.01 * (len(nodes) - 1)) and low_node == nodes[-1]
     assert over == pytest.approx(1.5 + 0.01 * (len(nodes) - 1) - 1.8) and high_node == nodes[-1]
 
@@ -98,6 +100,10 @@ def test_deck_watches_every_plate_from_the_reset_on():
         assert float(start) == pytest.approx(times["reset_fall"])
         assert float(stop) > times["after"] + 2 * PERIOD
         assert f"high_{node}" in found
+        start, stop = found[f"normal_low_{node}"]
+        assert float(start) - times["normal"] == pytest.approx(times["reset_fall"] - times["cut_end"])
+        assert float(stop) == pytest.approx(times["normal"] + 3 * PERIOD)
+        assert f"normal_high_{node}" in found
     assert "Rinn_source inn_source inn 2k" in text and "Rinp_source inp_source inp 1k" in text
 
 

@@ -79,7 +79,9 @@ Cdata1 data1 0 10f
 Cdata0 data0 0 10f
 Cvalid valid 0 10f
 
-.tran 10n 5u
+* The step is held to 0.5 ns. With the default limit of 10 ns one edge of the cycle counter
+* came out wrong (1 to 0), so the conversion restarted and published a wrong code.
+.tran 10n 5u 0 0.5n
 
 .control
 set num_threads=1
