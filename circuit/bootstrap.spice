@@ -2,7 +2,9 @@
 
 * EDGE ORDER
 * When on falls, the switch gate is emptied into on_late first, and the capacitor's bottom plate
-* is pulled down one slow inverter later, while the input device is turning off.
+* is pulled down one slow inverter later, while the input device is turning off. When on rises,
+* the bottom plate is held at ground until the switch gate has taken its share of the top
+* plate's charge. Released at once, it was dragged to -0.6 V and put 2.2 V across XMK.
 XMIN1 on_b on vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMIP1 on_b on vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1
@@ -11,7 +13,10 @@ XMIN2 on_late on_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
 XMIP2 on_late on_b vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0
-XMIN3 bottom_off on_late vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
+XMIN3 bottom_off on_late bottom_hold vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+* A 5 V device, because its gate is the switch gate at up to VDD + IN
+XMIG bottom_hold gate vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 XMIP3 bottom_off on_late vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
@@ -25,10 +30,11 @@ XCB top bottom sky130_fd_pr__cap_mim_m3_1 W=17.3 L=17.3
 * The charge device's well rides on the top plate, so it blocks once the plate is lifted.
 XMC vdd gate top top sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-* 0.5/0.15: slow enough that the input device is off before the bottom plate has moved far,
-* so that turning off pulls little charge out of IN
-XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0
+* 1/0.3: slow enough that the input device is off before the bottom plate has moved far, so
+* that turning off pulls little charge out of IN. It has the strength of a 0.5/0.15 and four
+* times its gate, which limits the dip that the falling on_late couples into bottom_off.
+XMB bottom bottom_off vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.3 nf=1
++ ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 
 * LIFT WHILE ON
 * on_late pulls the pass device's gate to the bottom plate, then the switch gate holds it there.
