@@ -10,7 +10,7 @@ sys.path.append(str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
-from block_weights import (BITS, DELAY, GROUPS, INN, MEASURED, SAMPLED, SAMPLING, SETTLE, SIDES, STEP,  # noqa: E402
+from block_weights import (BITS, DELAY, GROUPS, HOLD, INN, MEASURED, SAMPLED, SAMPLING, SETTLE, SIDES, STEP,  # noqa: E402
                            TRACK, measured_weights, plate, superpose)
 from model.trim import best_trim_code, msb_steps_lsb, weight_errors_lsb  # noqa: E402
 from model.weights import parse_weights  # noqa: E402
@@ -25,7 +25,7 @@ OTHER = {"p": "n", "n": "p"}
 def deck(env, code):
     """One trim code: reset the top plates, release them, then step every group of both sides."""
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    sample = TRACK
+    sample = HOLD + TRACK
     steps = sample + DELAY + SETTLE
     plates = {(side, group): [(0, SAMPLED if group in SAMPLING else 0.0)] for side in SIDES for group in GROUPS}
     for side in SIDES:
@@ -65,7 +65,7 @@ def deck(env, code):
                 trims.append(node)
                 lines.append(f"Rfloat_{node} {node} 0 {FLOATING}")
 
-    lines += ["", *stimulus.logic("top_rst", [(0, 1), (sample, 0)], vdd),
+    lines += ["", *stimulus.logic("top_rst", [(0, 0), (HOLD, 1), (sample, 0)], vdd),
               "Xreset_buffer top_rst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_8",
               "Xreset_inverter top_rst 0 0 vdd vdd rst_b sky130_fd_sc_hd__inv_8",
               "Cwrst rst 0 20f", "Cwrstb rst_b 0 20f", *stimulus.logic("comp_clk", [(0, 0)], vdd)]

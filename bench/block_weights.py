@@ -12,6 +12,9 @@ import stimulus  # noqa: E402
 INN = 0.75
 SAMPLED = 0.5                  # MSB and S plates while tracking, so that YP stays within 0.3 to 1.0 V
 TRACK, DELAY, SETTLE, STEP = 100e-9, 10e-9, 30e-9, 15e-9
+# Plates driven and top_plates open before the first reset, as in the converter's idle cycle, so
+# that the bootstrap's capacitor is charged when its switches first close.
+HOLD = 50e-9
 BITS = tuple(range(9, -1, -1))
 GROUPS = tuple(str(bit) for bit in BITS) + ("s",)   # model order: bits 9..0, then the sampling unit
 SAMPLING = ("9", "8", "7", "6", "5", "s")
@@ -30,7 +33,7 @@ def plate(side, group):
 def segment_times(code):
     """Track, sample, drive the MSB and S plates to VSS, then step each group."""
     length = TRACK + DELAY + SETTLE + 2 * STEP * len(GROUPS)
-    start = MEASURED.index(code) * length
+    start = HOLD + MEASURED.index(code) * length
     sample = start + TRACK
     return start, sample, sample + DELAY + SETTLE, start + length
 
@@ -48,7 +51,7 @@ def step_times(code, group):
 
 def deck(env):
     vdd, vref = float(env["vdd"]), float(env["vref"])
-    rst = [(0, 1)]
+    rst = [(0, 0)]
     trim = {bit: [(0, 0)] for bit in range(4)}
     plates = {(side, group): [(0, SAMPLED if group in SAMPLING else 0.0)] for side in SIDES for group in GROUPS}
     saved = {"yp", "yn"}

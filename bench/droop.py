@@ -13,7 +13,7 @@ from model.converter import N_SIDE_CODE, lsb_volts  # noqa: E402
 
 LEVELS = (0.0, 0.75, 1.5)
 P_CODE = 511
-HOLD, TRACK, DELAY, SETTLE = 30e-9, 120e-9, 10e-9, 40e-9
+HOLD, TRACK, DELAY, SETTLE = 50e-9, 120e-9, 10e-9, 40e-9
 CONVERSION = 1.5e-6            # from the sampling instant to the last decision
 START_TOLERANCE = 5e-3
 # Leakage of a fraction of a nanoamp moves a top plate by tens of microvolts, below what the

@@ -124,3 +124,11 @@ def test_deck_measures_what_the_weights_read():
                 for state in ("on", "off"):
                     name = f"{state}_{side}{group}_{code}"
                     assert {f"own_{name}", f"other_{name}", f"b_{name}"} <= names
+
+
+def test_deck_holds_the_top_plates_open_before_the_first_reset():
+    line = next(line for line in array_steps.deck(ENV, 8).splitlines() if line.startswith("Vtop_rst_source "))
+    values = [float(value) for value in line.split("PWL(")[1].rstrip(")").split()]
+    points = list(zip(values[::2], values[1::2]))
+    assert points[0] == (0, 0)
+    assert next(time for time, level in points if level > 0) >= block_weights.HOLD

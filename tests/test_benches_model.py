@@ -140,6 +140,24 @@ def test_deck_steps_follow_each_other_inside_their_segment():
     assert np.all(np.diff(edges) >= 2 * block_weights.STEP - 1e-15)
 
 
+def reset_rise(text):
+    """Time at which top_rst first leaves ground in a deck, and its level at time 0."""
+    line = next(line for line in text.splitlines() if line.startswith("Vtop_rst_source "))
+    values = [float(value) for value in re.search(r"PWL\((.*)\)", line)[1].split()]
+    points = list(zip(values[::2], values[1::2]))
+    return next(time for time, level in points if level > 0), points[0][1]
+
+
+@pytest.mark.parametrize("make", [lambda: block_weights.deck(ENV), lambda: droop.deck(ENV, 8)])
+def test_deck_holds_the_top_plates_open_before_the_first_reset(make):
+    rise, start = reset_rise(make())
+    assert start == 0
+    assert rise >= 50e-9 - 1e-15
+    assert reset_rise("Vtop_rst_source a 0 PWL(0 0 2e-08 0 2.1e-08 1.8)") == (2.1e-08, 0)
+    with pytest.raises(StopIteration):
+        reset_rise("Vtop_rst_source a 0 PWL(0 0 1e-06 0)")
+
+
 # NOISE AND SEED
 
 def test_seed():
