@@ -26,7 +26,8 @@ QUARTER = 0.25
 START = (1.5, 0.8)             # INN and INP before the first conversion, far from its pair
 RESET_CYCLES = 3
 CYCLES = 13
-NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(10)), "sp", "sn"]
+NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(10)), "sp", "sn",
+         *(f"t{side}{bit}" for side in "pn" for bit in range(4))]
 KIT_VVP = Path(harness.ROOT, "build/logic/sar_ctrl.vvp")
 
 
