@@ -11,8 +11,26 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 - **Second attempt, slew-limited drivers.** Long-channel stacks made the plate drivers turn on slowly (3 to 5 ns edges). This was worse: -0.57 V and 0.28 V above VDD, and the first code of the run was 12 LSB off. A plate floats between the fast turn-off and the slow turn-on, and its neighbours push it around. The change was taken back.
 - **Third attempt, the present design.** top_reset closes while every driver still holds the code, and the X switch's gate rises through a 0.42/4 PMOS in about 20 ns, so X falls gently. The logic holds the whole code through the first cycle of tracking and the MSB bits to its end, so the LSB plates return to VSS only at r1, when X is held at ground. In the edge bench at tt the plates stayed within -0.09 V and 1.54 V, and X dipped to -0.22 V at r1.
 - **YP dragged below ground at the sampling edge.** At r3 the plates of the cleared MSB bits fall from the input to VSS while the bit 9 plate moves only a little. The bit 9 plate floated for the inverter delay between the pull-down and pull-up enables and followed YP down, so YP fell to -0.31 V before bit 9 recovered. The output stage was first balanced (PMOS 8/0.15 and NMOS 1.4/0.15, 1.1 and 1.3 kOhm at tt from the switches bench), which was not enough. Fix: the bit 9 drivers take their plate one delay before the other MSB drivers, and the 16-unit and 8-unit groups have four and two drivers, so the big groups settle with one time constant. The codes bench at tt, ss_cold and ff_hot then kept every plate and top plate within -0.16 V and VDD + 0.03 V.
-- **YP above VDD when bit 9 leads (open).** A review of the built sequence found that bit 9 lifts the floating YP too far when the input is near 0 at low supply or INN is near 1.5 V, where the top_reset PMOS then drains YP. Enabling both halves of every driver together through matched gates was tried in the edge bench: YP no longer fell below its final value at INP = 1.4 V, but rose to 1.93 V at ss_cold with INP = 0 (1.51 V with bit 9 first), so it was taken back. The finding stays open in the review table and the pending list.
+- **YP above VDD when bit 9 leads.** A review of the built sequence found that bit 9 lifts the floating YP too far when the input is near 0 at low supply or INN is near 1.5 V. Enabling both halves of every driver together through matched gates was tried first and was worse at ss_cold (1.93 V against 1.51 V), so it was taken back. The sequence was then rebuilt with the bootstrapped front end (below), where every MSB and S driver takes its plate at once after the sampling switches open.
 - **First switch bench read a constant top_reset resistance.** The bench held the INN terminal of top_reset at 0 V while it swept the other end, so it measured the switch at one bias only. The INN terminal now follows the sweep.
+
+## Bootstrapped front end
+
+The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS switches, after the leakage and tracking findings of the review of the first build. Each step below was run with the switches bench, the edges bench of sar_analog (`make edges`) or the codes bench.
+
+- **Low-Vt top-plate switch leaked.** A 4/0.15 low-Vt NMOS leaked 0.5 nA at ff, 125 C with 0.68 V across it (INN = 0). The standard-Vt 4/0.5 on a bootstrapped gate leaks 0.12 nA.
+- **X switch leakage depends on the simulator settings.** The four-finger 16/0.15 X switch leaked 3.9 nA under the sign-off tool's ngspice settings (ngbehavior=hsa) and 0.27 nA without them. Leakage is now always read through `signoff sim`.
+- **Discharge device overstressed.** A 1.8 V NMOS that emptied the switch gate saw 2.4 V from drain to source, because the gate starts at VDD + IN. A 5 V nfet_g5v0d10v5 now does the discharge, and a two-device 1.8 V stack was tried first and still saw 2.2 V.
+- **Bootstrap latched half on.** With a strong charging PMOS and a weak discharge the gate stuck near 0.9 V in the off phase at ff, 125 C. The charging PMOS is 0.42/0.5 and the discharge device 4/0.5.
+- **Plates kicked through the INN source at r0 (R17).** With the top plates tied to INN through 2 kOhm, a bottom-plate step as sampling starts put about 0.7 of the step on YP. A 10 kOhm poly resistor ahead of each sampling bank brings the share to about 0.2, and the loop stays at 14.4 kOhm at worst.
+- **Plates released before the top plates settled.** Releasing the drivers two gate delays after top_reset closed let YN, still settling, push a plate to 1.95 V at ss_cold and 1.62 V. The drivers now let go about 30 ns after r0 (fall_delay), and the sampling switches close 5 ns later (rise_delay).
+- **Sampling switches still on when the drivers engaged.** A bootstrapped gate takes about 1 ns to empty, so at r3 the drivers pulled INP and YP down to -0.46 V. The drivers now engage about 5 ns after the sampling switches open.
+- **Bit 9 dragged down at r3 (R16).** With one shared enable, bit 9's pull-up was still off when the pull-downs acted, because the NAND of the pull-up side is slower than the NOR of the pull-down side, and YP dipped to -0.49 V. Leading the pull-ups by two delay cells overshot YP to 2.10 V. The pull-downs now take their enable three inverters after the pull-ups.
+- **Low-Vt driver pull-up leaked into the tracking plates.** Held off by only VDD - VREF, a low-Vt PMOS on VREF leaked about 5 uA at ff, 125 C, 1.62 V, 49 mV across the 10 kOhm resistor. The standard PMOS was kept.
+- **LSB plates below -0.2 V at r1.** At r1 the LSB plates that return to VSS pull X down through their units, and X drags the plates that stay at VSS. The 4/0.3 X switch let X reach -0.58 V and BP3 -0.32 V at tt. A 32/0.3 switch keeps the codes bench's node_low at -0.19 V at tt, with 1.7 nA on XP at ff, 125 C (trim switches included) against 4.6 nA.
+- **Bootstrap bottom plate dragged down at turn-on.** The bottom plate was released before the switch gate had taken its share of the top plate's charge, so it went to -0.6 V and a 1.8 V device saw 2.2 V at ss_cold. The bottom plate is now held until the switch gate is up, through a 5 V device gated by the switch gate. Its own gate node dipped to -0.3 V through the overlap capacitance of its inverter, and 10 fF on that node keeps it above -0.04 V.
+- **Bootstrap turn-off (open).** At turn-off the top plate still follows the switch gate down and takes the bottom plate to about -0.3 V, which puts up to 2.28 V across two small devices at ff, 125 C, 1.98 V for under a nanosecond. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.07 V from edge overshoot.
+- **Bootstraps started cold after reset.** The logic held track and top_rst high during reset and while EN was low, so no bootstrap capacitor charged and the switch gate stalled near VDD - Vth. Reset and idle now hold the plates with both switches open, so every bootstrap charges.
 
 ## Comparator
 
@@ -30,6 +48,12 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 - **The trim search refused a bank whose steps are out of order.** With the trim bus wired in reverse (the planted fault), the steps between neighbouring trim codes change sign, and the averaging count was taken from the smallest signed step, which was negative, so the bench crashed instead of reporting a wrong code. The count now takes the smallest step of either sign, and the fault is reported as a code 13 steps from the best.
 - **The model bench hid the model package.** With bench/ first on the Python path, bench/model.py was imported in place of the model package. The bench scripts now put the project root first and append bench/.
 
+- **The offset grew with INN in the sampling-edge deck.** The deck read 2.0 to 12.9 mV from INN = 0 to 1.5 V at tt and up to 68 mV at ss_cold. It held for 30 ns and tracked for 150 ns, so the bootstrap capacitors were only partly recharged and the P bank, released from code 0 while the N bank held code 512, had not settled (16.5 mV short at INN = 1.5 V). With a 150 ns hold and the converter's 460 ns of tracking the spread is 0.89 mV at tt and 0.74 mV at ss_cold. The rest is the charge that top_reset and its bootstrap push into the INN pin at r3 (0.38 mV at tt, up to 1.8 mV at ff_hot on the schematic array) and the 0.06% left between the two sides of the drawn array.
+- **Our benches hid the sign-off tool's ngspice settings.** block_weights, trimsearch and the new decks wrote their own .spiceinit with only num_threads=1, which replaced the tool's file (ng_nomodcheck, ngbehavior=hsa, numdgt=10). At ss_cold every sar_analog deck then stopped in BSIM4's parameter check of the hvt PMOS in dlygate4sd3_1. The benches no longer write one.
+- **Droop at code 512 on both sides read exactly zero.** Without mismatch the two halves are the same circuit, so their droop cancels. The droop deck holds code 511 on the P side (XP at its highest) after sampling INP = INN - LSB/2.
+- **Quarter-LSB sides that alternated in conversion order leaned on the fitted gain.** That placement gave 0.43 LSB for a perfect converter, and a 1.5 LSB error at one pair read only 0.87 LSB. With the sides alternating along the code range a perfect converter gives 0.31 LSB and every sensed 1.5 LSB error reads at least 1.09 LSB.
+- **Block decks started with an empty bootstrap.** An operating point has no charge history, so a deck that starts with top_rst high starts with an empty boost capacitor. The block decks hold for 50 ns with the switches open first.
+
 ## Logic
 
 - **track and top_rst merged in synthesis.** Yosys folded the two equal flip-flops into one. A keep attribute on each phase flip-flop holds them apart, and a test of the built netlist checks that each phase has its own flip-flop.
@@ -38,6 +62,10 @@ The node excursions at the tracking edges took several attempts. Each was run wi
 - **EN changed on the clock edge in the testbench.** The RTL passed but the gate netlist sampled the old value. The testbench now changes its inputs 37 ns before the edge.
 - **ORFS merged the phase flip-flops again.** The stock flow runs its own synthesis, which folded track and top_rst as Yosys had. A hook applies the same keep attribute in the flow.
 - **Fast-corner hold slack of 0.1 ns.** With the flow's hold margin of 0.1 ns the routed block met hold at the fast corner by 0.1001 ns. The margin is now 0.25 ns, which leaves 0.25 ns.
+
+- **Clearing the code in reset moved the floating top plates (R18).** An asynchronous clear in cycle 12 took YP to about -0.6 V at code 1023 and INN = 0. Holding the code instead would leave it unknown after power-up, and an asynchronous jump to the hold state from tracking would drive the old code onto plates sitting at INP. Reset is now synchronous for the sequencer, the code and the phases, and runs r0, r1 and r3 at its first three clock edges (DATA and VALID still clear at once).
+- **The gate-level smoke deck gave a wrong code.** With ngspice's default step limit the cycle counter went from 1 to 0 at one edge, so the conversion restarted and published 320 instead of 300. The deck caps the step at 0.5 ns.
+- **The first reset bench stopped with timestep too small.** RST_N rose on a falling clock edge inside d_cosim. Both RST_N edges now sit a quarter cycle from any clock edge.
 
 ## Layout
 
@@ -49,3 +77,4 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 - **Bit 8 had 6.5 fF onto X.** The bridge's bottom plate ran as a met2 track beside the BP8 and BP9 tracks. It now rises through via3 straight to the X strip.
 - **DAC step of 0.48 LSB at the searched trim code.** Trim code 7 to 8 jumped by 0.48 LSB. An off trim capacitor sits in series with about 20 fF on its floating bottom plate, so the two-unit bit switched 83 fF while the three smaller bits together switched only 54 fF. The three smaller capacitors were redrawn at 21, 34 and 57 fF, which gives steps of 0.14 to 0.22 LSB a code.
 - **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF, so that with that wiring it comes to 60.1 fF, and the searched trim code lands between 6 and 9 at the three corners (dacstep on the extracted array).
+- **P side's input weight 0.84% below the N side's.** Three P Y strips had the VSS guard of an N X strip 0.3 um below them, which put 14.5 fF more from YP to VSS, and the met5 band over a Y strip also loaded the X strip below it. Because INN enters both arrays, that made an offset of about 8 LSB at INN = 1.5 V that no trim or fit removes. A guard and a met5 band now sit in every gap between rows, and every trunk runs to the same height on both sides, so YP and YN match within 0.8 fF and XP and XN within 0.1 fF (layout/compare_sides.py), and the input weights within 0.06%. The N rows cannot be an exact mirror of the P rows, because the P rows map onto themselves under the point symmetry of the MSB units.
