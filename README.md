@@ -41,8 +41,8 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 | VREF | supply in | 1.5 V | reference, supplies the plate drivers |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
 | CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s) |
-| RST_N | in | VDD logic | asynchronous reset, active low, holds the tracking state |
-| EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds tracking |
+| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets on CLK, which must run for at least three edges: the first closes top_reset while the drivers hold the code, the second clears the LSB plates, and from the third the plates are held with both switches open |
+| EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds the plates with both switches open, so the bootstraps stay charged |
 | TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
 | DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |
 | VALID | out | VDD logic | high for one cycle after each completed conversion |
