@@ -2,9 +2,11 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it. They worked
-cases by hand from the kit's model parameters. The table keeps each finding, the fix that went
-into the plan and the test or run that covers it now. "Not built yet" means that the test does
-not exist in this release, and the row or part stands in ``signoff/pending``.
+cases by hand from the kit's model parameters. The first built sequence was read again (R16 to
+R18), and so was the first build, with short simulations (R19 to R25). A second reading of the
+plan raised three cases, which are the same as R19, R24 and R25 and are entered there. B1 was
+found while the front end was rebuilt. The table keeps each finding, the fix and the test or run
+that covers it now. Anything not built yet stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +20,18 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
    * - R1
      - A top-plate reset to a 1.0 V VCM through a long-channel pfet_01v8 sat below threshold at ss, -40 C; back-to-back DC inputs left 11 LSB on YP.
      - Serious
-     - No VCM. Both top plates reset to INN through a low-Vt transmission gate (top_reset); sample_tg uses the same low-Vt pair.
-     - ``switches`` bench at ss_cold, 1.62 V and 1.98 V over 0 to 1.5 V (results below); ``codes`` converts back to back.
+     - No VCM. Both top plates reset to INN. top_reset is a standard-Vt NMOS whose gate a bootstrap lifts to about INN + 0.94 VDD, and every sampling switch is bootstrapped the same way.
+     - ``switches`` bench at ss_cold and ff_hot, 1.62 V and 1.98 V, over 0 to 1.5 V (results below); ``codes`` converts back to back at INN = 0, 0.4, 0.75 and 1.5 V.
    * - R2
      - Each input step kicked the VCM divider out of the comparator's window.
      - Serious
      - The decision common mode is (1 - alpha) V(INN) + alpha 0.75 V, and the comparator has a low-Vt input pair.
-     - ``codes`` orders its inputs so that every conversion follows a large step. The comparator bench measures the decision time at 0.68 V and 0.82 V at every corner.
+     - ``codes`` orders its pairs so that INP and INP - INN both step by 0.3 V or more before every conversion. The comparator bench measures the decision time at 0.68 V and 0.82 V at every corner and at the five crossings (doc/crossings.md).
    * - R3
      - Tracking of 1.5 cycles with two time constants in series left 3 LSB after a full-scale step.
      - Serious
-     - Tracking is three cycles from r0 after the break-before-make delays. The loop is budgeted as one.
-     - ``switches`` bench; ``codes`` and ``codes_1msps`` with stepped inputs.
+     - Tracking is three cycles from r0. The loop (sources, the 10 kOhm sampling resistor, the switches and top_reset) is budgeted as one.
+     - ``switches`` bench (loop at most 14.4 kOhm against 34 kOhm); ``codes`` and ``codes_1msps`` with stepped inputs.
    * - R4
      - Comparator noise rises 1.5 times from 27 C to 125 C at the fast corner.
      - Serious
@@ -39,12 +41,12 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - INN = 0 or 1.5 V took YP above the well or the common mode below the comparator's range.
      - Serious
      - The top plates reset to INN, so YP and the common mode stay in range for any INN.
-     - Not built yet: the conversions at INN = 0 and 1.5 V at ss_cold and at ff, 125 C, 1.62 V are run with the other crossings, outside CI, once the corners are closed.
+     - ``codes`` converts pairs at INN = 0 and 1.5 V at every corner with the node rows; the crossings run the same bench at ss, -40 C, 1.98 V and ff, 125 C, 1.62 V (doc/crossings.md).
    * - R6
      - Leakage of 0.5 nA on YP and 10 nA on XP moved the MSB transitions by 0.5 LSB, and the model could not see it.
      - Serious
      - Leakage budgets of 0.15 nA (YP less YN) and 4.6 nA (XP); a droop term in the model.
-     - Not built yet: the droop block simulation and the model's droop input (the model has the term, which the benches leave at zero).
+     - ``droop`` deck (bench/droop.py) at INN = 0, 0.75 and 1.5 V inside the model path of every converter bench, at every corner; the model takes the worst INN. ``switches`` prints each switch's leakage.
    * - R7
      - The supply budget left out reference charge and the flip-flops' clock pins.
      - Minor
@@ -54,7 +56,7 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
      - The CI estimate left out fault reruns.
      - Minor
      - Faults aim at the shortest rows.
-     - ``.ci/run`` prints its elapsed time. The planted faults rerun ``logic``, ``dacstep`` and ``trimsearch``, the shortest benches that catch them.
+     - ``.ci/run`` prints its elapsed time. The planted faults rerun ``logic``, ``dacstep``, ``trimsearch`` and the LVS of the drawn array.
    * - R9
      - A sign-only binary search always stops on the heavy side of zero (code 7 at +0.16 LSB where code 8 gives -0.06 LSB).
      - Minor
@@ -73,61 +75,113 @@ not exist in this release, and the row or part stands in ``signoff/pending``.
    * - R12
      - Releasing the plates at r0 drove floating plates to -0.73 V and 2.22 V.
      - Serious
-     - top_reset closes while the drivers still hold the code, then the MSB and S drivers let go, then sample_tg closes; top_reset is at least five times as conductive as the sample_tg bank. As built, the X switch turns on over about 20 ns, the LSB plates return to VSS one cycle later (r1), and at r3 the bit 9 drivers take their plate one delay before the other MSB drivers (see the design notes).
-     - ``codes`` prints the lowest voltage and the highest above VDD on YP, YN and every bottom plate; the project's rows ``node_low`` and ``node_high`` hold them within -0.2 V and VDD + 0.2 V. The runs at INN = 0 and 1.5 V are not built yet.
+     - top_reset closes while every driver still holds the code. The MSB and S drivers let go about 30 ns later, once both top plates have reached INN, and the sampling switches close 5 ns after that. top_reset is 7.8 to 21.7 times as conductive as the sampling bank.
+     - ``codes`` prints the lowest voltage and the highest above VDD on YP, YN and every bottom plate, and the project's rows ``node_low`` and ``node_high`` hold them within -0.2 V and VDD + 0.2 V at every corner and every INN of its pairs. ``edges`` covers the tracking edges at four input pairs.
    * - R13
      - A 5 kOhm INN source left 1.07 LSB at 1 MS/s.
      - Minor
      - The loop is budgeted at 34 kOhm, with INN at 2 kOhm or less and INP at 1 kOhm or less.
-     - Not built yet: the codes case with INN driven through 2 kOhm.
+     - ``codes`` and ``codes_1msps`` drive INN through 2 kOhm and INP through 1 kOhm.
    * - R14
-     - Top-plate leakage depends on INN, while the benches hold INN at 0.75 V.
+     - Top-plate leakage depends on INN, while the benches held INN at 0.75 V.
      - Minor
-     - About 0.2 nA for each gate at 125 C; the model's droop term from the worst INN.
-     - Not built yet: the droop block simulation at INN = 0, 0.75 and 1.5 V.
+     - A standard-Vt top_reset switch (0.12 nA at ff, 125 C); the model's droop term from the worst INN.
+     - ``droop`` deck at INN = 0, 0.75 and 1.5 V at every corner, and ``make droop`` at ff, 125 C, 1.62 V (doc/crossings.md).
    * - R15
      - Pairs with abs(INP - INN) near 1.5 V overstress the comparator input.
      - Minor
      - abs(INP - INN) above 1.1 V is outside the operating conditions.
-     - Not built yet: the datasheet states the condition once it is written; the node figures of R12 at the crossings.
+     - The README states the condition. The datasheet is not written yet (listed in the pending list).
    * - R16
-     - Review of the built sequence. Bit 9 takes its plate one delay before the other MSB drivers at r3, while their plates float, so bit 9 lifts YP with a weight near 0.74 rather than 0.45. Worked by hand and in a reduced simulation: YP peaks at 1.86 V (INN 0.75 V, INP 0) and 2.08 V (INN 1.5 V, INP 0.75 V), and the top_reset PMOS then drains YP, up to 19 LSB at ff, 125 C, 1.62 V and 49 LSB with INN at 1.5 V.
+     - Review of the built sequence. Bit 9 took its plate one delay before the other MSB drivers at r3 while their plates floated, and lifted YP to 1.86 V (INN 0.75 V, INP 0) and 2.08 V (INN 1.5 V, INP 0.75 V).
      - Serious
-     - Open. Matched enables for both halves of every driver were tried: YP then stayed at its final value at INP = 1.4 V, but rose to 1.93 V at ss_cold with INP = 0, against 1.51 V with bit 9 first, so bit 9 first was kept. The three sign-off corners hold the node rows with INN at 0.75 V; the failing cases lie at the crossings and at INN = 1.5 V.
-     - Not built yet: a sar_analog bench of the r3 edge at ff, 125 C, 1.62 V and tt, 1.62 V with INN = 0.75 V, INP = 0 and INN = 1.5 V, INP = 0.75 V, and codes at INN = 1.5 V (listed in the pending list).
+     - At r3 top_reset opens first, then the sampling switches, and every MSB and S driver takes its plate at once about 5 ns later, so no plate floats while another moves. The pull-downs take their enable three gates after the pull-ups, because the NAND of the pull-up side is slower than the NOR of the pull-down side.
+     - ``edges`` bench of sar_analog at (INN, INP) = (0.75, 0), (0.75, 1.5), (1.5, 0.75) and (0, 0.75), at ss_cold and ff, 125 C, 1.62 V (``make edges``); ``codes`` at every corner with pairs at INN = 0 and 1.5 V and the node rows.
    * - R17
-     - Review of the built sequence. When sample_tg closes at r0, the INP and INN source resistances split the plates' step, so YP and the INN pin peak near 2.0 V (1 kOhm INN source) to 2.18 V (2 kOhm) with INN at 1.5 V after code 0, and near -0.6 V with INN at 0 after code 1023.
+     - Review of the built sequence. When sample_tg closed at r0 with INN near a rail, the source resistances split the plates' step, so YP and the INN pin peaked near 2.0 to 2.18 V (INN 1.5 V after code 0) and near -0.6 V (INN 0 after code 1023).
      - Minor
-     - Open. A slow ramp of the sample_tg gate, like the X switch's, is the proposed fix.
-     - Not built yet: codes with full-scale steps at INN = 0 and 1.5 V, with the node figures (listed in the pending list).
+     - A 10 kOhm poly resistor ahead of each sampling bank keeps the share of the step seen on the top plate near 0.2, and the MSB drivers let go only once both top plates have reached INN.
+     - ``edges`` bench, the same four pairs and corners; ``codes`` node rows.
    * - R18
-     - Review of the built sequence. RST_N clears the code asynchronously as top_reset closes, so a reset during a conversion moves the plates while YP floats (YP near -0.6 V with code 1023 at INN = 0). No result is published.
+     - Review of the built sequence. RST_N cleared the code asynchronously as top_reset closed, so a reset during a conversion moved the plates while YP floated (YP near -0.6 V with code 1023 at INN = 0).
      - Minor
-     - Open.
-     - Not built yet: an ngspice run with RST_N asserted in cycle 12 (listed in the pending list).
+     - Reset is synchronous for the sequencer, the code and the phases. Its first three clock edges act as r0, r1 and r3: top_reset closes while the drivers hold the code, the LSB plates clear, and the plates are then held with both switches open. DATA and VALID still clear at once.
+     - ``reset_conversion`` bench (RST_N asserted in cycle 12 on the whole converter) with the project's rows ``reset_node_low`` and ``reset_node_high`` at tt; ``logic`` bench and ``logic_reset`` test cases of a reset in cycle 12. The run at ss_cold and ff_hot is not made yet (listed).
+   * - R19
+     - Every converter bench held INN at 0.75 V, where the two top-plate levels agree, so a converter that ignores INN (an N bank that never closes) passed every row. At INN = 1.5 V the first build moved the offset by -6.8 LSB and took YP to 2.10 V. The same case came from a second reading of the plan.
+     - Serious
+     - The front end of R20, R16 and R24. The codes benches convert eight pairs at INN = 0, 0.4, 0.75 and 1.5 V, with INN through 2 kOhm and one offset and gain fitted over all eight against INP - INN.
+     - ``codes`` and ``codes_1msps`` at every corner, with the node rows; the crossings at INN = 0 and 1.5 V (doc/crossings.md).
+   * - R20
+     - The low-Vt top_reset leaked 33 nA at INN = 0 and 1.6 uA at INN = 1.5 V, 1.62 V (ff, 125 C) against a budget of 0.15 nA of difference between the sides.
+     - Serious
+     - top_reset is a standard-Vt NMOS of 4/0.5 whose gate a bootstrap lifts to INN plus about 0.94 VDD, one bootstrap for both sides. It leaks 0.12 nA at ff, 125 C. The bootstrap discharges its gate through a 5 V device, the only one in the IP, because the gate starts at VDD + INN.
+     - ``switches`` bench (leakage at INN = 0, 0.75 and 1.5 V at ff_hot, 1.62 V and 1.98 V); ``droop`` inside the model path of every converter bench; ``edges`` prints the boost of the gate and the largest voltage across a bootstrap device; ``codes`` at INN = 1.5 V at every corner.
+   * - R21
+     - The model-agreement row compared a model built from the whole sar_analog with its own offset, while the model rows used the block deck and the comparator's offset alone, missing the 1 to 2.6 mV that the switches add.
+     - Serious
+     - One model path (bench/model_path.py) for codes, dacstep, model, trimsearch and sine: the block deck's weights, the sampling-edge offset of sar_analog and the comparator's threshold at each INN, the comparator noise, the droop, and the tester's search.
+     - ``model_agreement`` (``codes.model_error_lsb``) at every INN of the codes pairs and every corner.
+   * - R22
+     - With inputs at mid-code and one line fitted to the same eight codes, a code one step off left only 0.57 to 0.87 LSB, so the 1 LSB row passed a true error of up to 1.5 LSB.
+     - Minor
+     - The specification's fit is kept. Each input sits a quarter LSB from a transition, on alternating sides along the code range, so that half an LSB of error changes a code.
+     - pytest of the bench's error figure on synthetic codes (a true 1.5 LSB error at any pair fails the 1 LSB row).
+   * - R23
+     - The trim search ran without comparator offset, so its seeds never moved the search windows.
+     - Minor
+     - trimsearch passes the decision offset and the droop of its seed, as the model bench does.
+     - ``trim_code`` row over 20 seeds at every corner.
+   * - R24
+     - One equal sample_tg a group tracked the 16-unit group with up to 15 ns and varied from 5 to 17 kOhm over the input range, which gave 47.2 dB on a transistor sine at 226.6 kHz at ss_cold while the model had no tracking term. The same case came from a second reading of the plan.
+     - Serious
+     - One bootstrapped NMOS switch a capacitor unit, so every group tracks with the same time constant, and the gate rides about 0.94 VDD above the input, which keeps the resistance flat. At ss_cold the loop is 22.0 ns and each group's time constant varies by at most 0.057 ns over 0 to 1.5 V.
+     - ``switches`` bench (time constant of every group and of the loop over 0 to 1.5 V); the transistor sine of ``make sine`` against the model on the same samples (doc/sine.md). The model's tracking term is not built yet (listed).
+   * - R25
+     - Whether EN low during tracking cancels the conversion was undefined, so a one-cycle EN pulse gave one result in one reading and none in the other. The same case came from a second reading of the plan.
+     - Minor
+     - EN is sampled at r0 only: high commits a whole conversion, tracking included, and low holds. The README's ports table says so.
+     - ``logic`` bench cases of a one-cycle pulse and a drop after VALID.
+   * - B1
+     - A bootstrap charges only while its switch is off, and the logic held both switches on during reset and while idle, so from power-up the switch gates stalled near VDD - Vth and a long idle would drain them. Found while the bootstrapped front end was built.
+     - Serious
+     - Reset and idle hold the plates with the drivers on and both switches open, and the comparator is clocked only in cycles 3 to 12 of a conversion. This changes the plan's reset and idle states and has had no independent review yet (listed).
+     - ``logic`` bench and ``logic_reset`` test (the phases in reset and idle); ``codes`` and ``reset_conversion`` start from a reset.
 
 Switch bench
 ------------
 
-``signoff sim signoff/giasplitsar.toml switches --corner ss_cold --at vdd=1.62,1.98`` on the
-schematic, largest on-resistance over 0 to 1.5 V:
+``make switches`` (``signoff sim signoff/giasplitsar.toml switches`` at ss_cold and ff_hot, each
+at 1.62 V and 1.98 V) on the schematic, worst over 0 to 1.5 V:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - sample_tg
-     - top_reset (Y to INN)
-     - top_reset / sample_tg, least ratio
-   * - ss, 1.62 V, -40 C
-     - 17.0 kOhm
-     - 427 Ohm
-     - 31.7
-   * - ss, 1.98 V, -40 C
-     - 4.8 kOhm
-     - 136 Ohm
-     - 32.0
+   * - Figure
+     - ss, -40 C, 1.62 V
+     - ss, -40 C, 1.98 V
+     - Limit
+   * - Whole tracking loop (sources, 10 kOhm resistor, switches, top_reset)
+     - 14.4 kOhm
+     - 14.2 kOhm
+     - 34 kOhm
+   * - Loop time constant
+     - 22.0 ns
+     - 22.0 ns
+     -
+   * - Its spread over 0 to 1.5 V
+     - 0.049 ns
+     - 0.023 ns
+     - about 0.4 ns
+   * - Spread of each group's time constant over 0 to 1.5 V
+     - 0.057 ns
+     - 0.026 ns
+     - about 0.4 ns
+   * - top_reset against the sampling bank, least ratio
+     - 16.4
+     - 21.7
+     - 5
 
-With six sample_tg switches in parallel the bank is at worst 2.8 kOhm, so top_reset is more
-than five times as conductive as the bank, and the loop (switches 3.3 kOhm, sources 3 kOhm) is
-far inside the 34 kOhm budget.
+At ff, 125 C the least ratio is 7.8 (1.62 V) and 10.4 (1.98 V). Each top_reset switch leaks
+0.12 nA, worst at INN = 0, and XP with its four off trim switches 1.7 nA, against 0.2 nA and
+4.6 nA.
