@@ -54,19 +54,9 @@ def deck(env, trim, clock_hz):
     inn = [(0, START[0])] + [(frames[index] + 2e-9, level) for index, level in enumerate(inn_levels)]
     lines = [harness.deck_head(env, "eight DC conversions of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
-             *stimulus.supplies(vdd, vref),
-             *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", inn, "2k"),
-             *stimulus.clock("clk", clock_hz, vdd, 0.25 * period),
-             # d_cosim sees no event at time 0, so reset falls after the start
-             *stimulus.logic("rst_n", [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1)], vdd),
-             *stimulus.logic("en", [(0, 1)], vdd)]
-    for bit in range(4):
-        lines += stimulus.logic(f"trim{bit}", [(0, trim >> bit & 1)], vdd)
-    data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
-    lines += [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
-              *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
-              # The run ends between clock edges: an end that falls on an edge can stop ngspice.
-              f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
+             *stimulus.converter(vdd, vref, clock_hz, inp, inn, [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1)], trim),
+             # The run ends between clock edges: an end that falls on an edge can stop ngspice.
+             f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
     for index in range(len(PAIRS)):
         at = frames[index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]

@@ -57,18 +57,8 @@ def deck(env, clock_hz=CLOCK):
     rst_n = [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1), (times["reset_fall"], 0), (times["reset_rise"], 1)]
     lines = [harness.deck_head(env, "reset in the last cycle of a conversion of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
-             *stimulus.supplies(vdd, env["vref"]),
-             *stimulus.analog("inp", inp, "1k"), *stimulus.analog("inn", inn, "2k"),
-             *stimulus.clock("clk", clock_hz, vdd, 0.25 * period),
-             # d_cosim sees no event at time 0, so reset falls after the start
-             *stimulus.logic("rst_n", rst_n, vdd),
-             *stimulus.logic("en", [(0, 1)], vdd)]
-    for bit in range(4):
-        lines += stimulus.logic(f"trim{bit}", [(0, TRIM >> bit & 1)], vdd)
-    data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
-    lines += [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
-              *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
-              f".tran 5n {times['end']:.12g}"]
+             *stimulus.converter(vdd, env["vref"], clock_hz, inp, inn, rst_n, TRIM),
+             f".tran 5n {times['end']:.12g}"]
 
     # VALID must stay low from the cut conversion's r0 to the first conversion after reset.
     lines += [f".meas tran valid_cut max v(valid) from={times['cut_end'] + 0.5 * period:.12g} "

@@ -47,21 +47,13 @@ def deck(env, trim, points, cycles, clock_hz):
     frequency, amplitude = tone(points, cycles, clock_hz, vref)
     start = (converter_bench.RESET_CYCLES + 0.25) * period
     frames = [start + index * converter_bench.CYCLES * period for index in range(WARM_UP + points + 1)]
+    rst_n = [(0, 1), (5e-9, 0), ((converter_bench.RESET_CYCLES - 0.5) * period, 1)]
+    inp = [f"Vinp_source inp_source 0 SIN({INN} {amplitude:.9g} {frequency:.12g} 0 0 0)", "Rinp_source inp_source inp 1k"]
     lines = [harness.deck_head(env, "coherent sine on the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
-             *stimulus.supplies(vdd, vref),
-             f"Vinp_source inp_source 0 SIN({INN} {amplitude:.9g} {frequency:.12g} 0 0 0)", "Rinp_source inp_source inp 1k",
-             *stimulus.analog("inn", [(0, INN)], "2k"),
-             *stimulus.clock("clk", clock_hz, vdd, 0.25 * period),
-             *stimulus.logic("rst_n", [(0, 1), (5e-9, 0), ((converter_bench.RESET_CYCLES - 0.5) * period, 1)], vdd),
-             *stimulus.logic("en", [(0, 1)], vdd)]
-    for bit in range(4):
-        lines += stimulus.logic(f"trim{bit}", [(0, trim >> bit & 1)], vdd)
-    data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
-    lines += [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
-              *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", "",
-              f".save v(valid) {' '.join(f'v(data{bit})' for bit in range(10))}",
-              f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
+             *stimulus.converter(vdd, vref, clock_hz, inp, [(0, INN)], rst_n, trim),
+             f".save v(valid) {' '.join(f'v(data{bit})' for bit in range(10))}",
+             f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
     for index in range(points):
         at = frames[WARM_UP + index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]

@@ -49,3 +49,21 @@ def analog_block(vdd, track, drive, dac, trim):
         lines += logic(f"trim{bit}", trim[bit], vdd)
     return lines + ["Xdut inp inn vref vdd 0 track top_rst drive comp_clk " + " ".join(f"dac{bit}" for bit in range(9, -1, -1))
                     + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", ""]
+
+
+def converter(vdd, vref, clock_hz, inp, inn, rst_n, trim):
+    """giasplitsar as Xdut with its supplies, INP and INN through their source impedance, the clock,
+    RST_N, EN high, a static trim code and 10 fF on every output. inp and inn are source lines or
+    PWL events; rst_n is a list of (time, level) events."""
+    period = 1 / clock_hz
+    sources = []
+    for name, given, ohms in (("inp", inp, "1k"), ("inn", inn, "2k")):
+        sources += given if isinstance(given[0], str) else analog(name, given, ohms)
+    lines = [*supplies(vdd, vref), *sources, *clock("clk", clock_hz, vdd, 0.25 * period),
+             # d_cosim sees no event at time 0, so reset falls after the start
+             *logic("rst_n", rst_n, vdd), *logic("en", [(0, 1)], vdd)]
+    for bit in range(4):
+        lines += logic(f"trim{bit}", [(0, trim >> bit & 1)], vdd)
+    data = " ".join(f"data{bit}" for bit in range(9, -1, -1))
+    return lines + [f"Xdut inp inn vref vdd 0 clk rst_n en trim3 trim2 trim1 trim0 {data} valid giasplitsar",
+                    *(f"Cload_data{bit} data{bit} 0 10f" for bit in range(10)), "Cload_valid valid 0 10f", ""]

@@ -58,7 +58,8 @@ set mirror 0
 
 proc um {value} { return [format %.3fum $value] }
 
-proc rect {layer x1 y1 x2 y2} {
+# The box, reflected about the array's vertical axis while mirror is set.
+proc set_box {x1 y1 x2 y2} {
     global mirror width
     if {$mirror} {
         set left [expr {$width - $x2}]
@@ -66,17 +67,15 @@ proc rect {layer x1 y1 x2 y2} {
         set x1 $left
     }
     box values [um $x1] [um $y1] [um $x2] [um $y2]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    set_box $x1 $y1 $x2 $y2
     paint $layer
 }
 
 proc place_label {name layer x1 y1 x2 y2} {
-    global mirror width
-    if {$mirror} {
-        set left [expr {$width - $x2}]
-        set x2 [expr {$width - $x1}]
-        set x1 $left
-    }
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    set_box $x1 $y1 $x2 $y2
     label $name c $layer
 }
 
