@@ -92,12 +92,12 @@ class ModelPath:
         return printed | droop.figures(self.droop_by_inn)
 
 
-def build(env, rng):
+def build(env, rng, levels=front_offset.LEVELS):
     """Every block simulation of the model, then the tester's search, the droop at its code and the
-    search once more with that droop."""
+    search once more with that droop. levels are the INN levels of the sampling-edge offset."""
     weights = parse_weights(block_weights.measure(env))
     converter = Converter(weights)
-    front = front_offset.measure(env)
+    front = front_offset.measure(env, levels)
     commons = {inn: common_mode_v(converter, inn) for inn in front}
     thresholds = dict(zip(front, comparator_offset.thresholds_v(env, [commons[inn] for inn in front])))
     offsets = {inn: decision_offset_v(converter, thresholds[inn], front[inn], inn) for inn in front}

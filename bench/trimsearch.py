@@ -102,7 +102,8 @@ def code_figures(code, weights):
 def main():
     import model_path
     env = harness.environment()
-    path = model_path.build(env, np.random.default_rng(seed(env)))
+    # The tester holds INN at mid-range, so the sampling edge is simulated there alone.
+    path = model_path.build(env, np.random.default_rng(seed(env)), (model_path.TESTER_INN,))
     harness.report(path.figures() | code_figures(path.trim, path.converter.weights))
 
 
