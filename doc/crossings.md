@@ -59,6 +59,28 @@ The budget is 146 uV (0.1 LSB). At 1.98 V every INN level lies within it, by a s
 
 The same runs gave a sampling-edge offset (YP - YN at code 512 after sampling INP = INN) of 18.7 mV at INN = 1.5 V and 1.98 V, and 43.2 mV (about 29 LSB) at 1.62 V. Both failures belong to the top_reset of the first build.
 
+### Switches and DAC steps at every crossing
+
+Command: `make crossings CROSSING_BENCHES="switches dacstep" LONG="signoff sim bench/long_runs.toml -j 1"`, on the bootstrapped front end and the extracted array (commit 95cd646). The switches bench is on the schematic; dacstep simulates the extracted array inside the schematic sar_analog.
+
+| Crossing | Loop, worst | Loop time constant | Its spread over 0 to 1.5 V | Group spread | top_reset over sampling bank | top_reset leakage | YP less YN leakage | XP leakage |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 14.2 kOhm | 22.0 ns | 0.023 ns | 0.026 ns | 21.6 | 0.001 nA | 0.001 nA | 0.007 nA |
+| ff_hot_1v62 | 13.6 kOhm | 19.8 ns | 0.037 ns | 0.043 ns | 7.8 | 0.120 nA | 0.113 nA | 1.68 nA |
+| tt_125c_1v62 | 14.8 kOhm | 21.8 ns | 0.047 ns | 0.053 ns | 8.9 | 0.096 nA | 0.090 nA | 1.12 nA |
+| ss_rlow | 11.8 kOhm | 17.8 ns | 0.052 ns | 0.059 ns | 12.2 | 0.001 nA | 0.001 nA | 0.007 nA |
+| ff_rhigh | 16.3 kOhm | 24.7 ns | 0.019 ns | 0.022 ns | 14.0 | 0.121 nA | 0.114 nA | 1.68 nA |
+
+| Crossing | Smallest DAC step | Largest DAC step | Searched trim code |
+|---|---|---|---|
+| ss_cold_1v98 | 0.940 LSB | 1.195 LSB | 4 |
+| ff_hot_1v62 | 0.857 LSB | 1.201 LSB | 6 |
+| tt_125c_1v62 | 0.964 LSB | 1.263 LSB | 5 |
+| ss_rlow | 0.928 LSB | 1.257 LSB | 6 |
+| ff_rhigh | 0.886 LSB | 1.150 LSB | 4 |
+
+Every figure holds its budget (loop 34 kOhm, top_reset at least five times the bank, 0.15 nA between the sides, 4.6 nA on XP) and the DAC steps hold the specification's 1 +- 0.5 LSB at every crossing.
+
 ### Not run yet
 
-The switches, dacstep and codes benches have not been run at any crossing, and the droop bench only at the two runs above. They wait for the new front end (top_reset, sample_tg and the tracking edges), on which the figures would mean something.
+The edges and codes benches (with their pairs at INN = 0 and 1.5 V) have not been run at any crossing, and the droop bench only at the two runs above, which were made on the first build's low-Vt top_reset.
