@@ -94,12 +94,17 @@ that is not met yet, and every part of the specification that is not built yet, 
 
 ## Use
 
-    make typ      # the whole converter on transistors, eight DC conversions, typical corner
-    make test     # the Python and logic tests
+    make typ         # the whole converter on transistors, eight DC conversions, typical corner
+    make corners     # the same at the slow and fast corners
+    make layout      # the CDAC unit array in Magic Tcl, DRC, LVS, extraction, dacstep on it
+    make model       # the model's SNDR, DNL and offset over 20 mismatch seeds at every corner
+    make trimsearch  # the tester's trim search over the same seeds
+    make test        # the Python and logic tests
 
-`make corners` runs the codes bench at the slow and fast corners, `make dacstep`, `make supply`,
-`make switches` and `make comparator` run the other benches, and `make signoff` runs the whole
-sign-off as CI does (`.ci/run`).
+`make dacstep`, `make supply`, `make switches`, `make edges` and `make comparator` run the other
+benches, and `make signoff` runs the whole sign-off as CI does (`.ci/run`). Three targets run
+outside CI and are recorded in doc/: `make crossings` (doc/crossings.md), `make sine`
+(doc/sine.md) and `make droop`. `make datasheet` is not built yet.
 
 ## Layout of the repository
 
@@ -107,9 +112,10 @@ sign-off as CI does (`.ci/run`).
 |---|---|
 | circuit/ | hand-written SPICE subcircuits, one block a file; `cdac_array.spice` is written by `make_cdac_array.py` |
 | rtl/ | the SAR logic in SystemVerilog |
+| layout/ | the Magic Tcl script of the CDAC unit array, its plot and the comparison of its two sides |
 | flow/ | synthesis of the logic to kit cells and its SPICE netlist, and the stock OpenROAD flow of the logic |
 | bench/ | ngspice decks and the bench scripts that signoff runs |
 | model/ | the Python model, the tester's trim search and the offset and gain fit |
 | tests/ | pytest tests, the logic testbenches, test inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes, the recorded crossings and sine runs, and the layout plot |
