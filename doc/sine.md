@@ -19,12 +19,15 @@ The bench prints the SNDR of both records (sndr_db, model_sndr_db), their gap, t
 
 ## Recorded runs
 
-All figures are from the schematic.
+All figures are from the schematic front end. The first run below used the first build's front end (one low-Vt transmission gate a group); the second used the bootstrapped front end and the extracted array.
 
 | Run | Tone | sndr_db | model_sndr_db | h2 | h3 | h4 | h5 |
 |---|---|---|---|---|---|---|---|
-| tt, 16 points, 7 periods | 218.75 kHz | 60.6 | 64.9 | -63.6 | -67.6 | -71.2 | -70.1 |
+| tt, 16 points, 7 periods, first build | 218.75 kHz | 60.6 | 64.9 | -63.6 | -67.6 | -71.2 | -70.1 |
+| tt, 64 points, 29 periods | 226.56 kHz | 59.4 | 60.9 | -73.8 | -74.8 | -72.0 | -86.7 |
 
-Command: `signoff sim bench/long_runs.toml sine_short --corner tt` (bench/sine.py --points 16 --cycles 7), trim code 8, 20 minutes. The model's harmonics were -68.0 dBc (third) and -73.2 dBc (fifth), with no even harmonic in so short a record. Sixteen points resolve neither the SNDR nor the harmonics to better than a few dB, so this run only shows that the bench works. The transistor codes lay up to 3 codes from the model's, with the sign of the tone's slope. The fitted delay was 5.1 ns (lag_ns), and it left at most 0.63 LSB between them (model_error_after_lag_lsb).
+First run: `signoff sim bench/long_runs.toml sine_short --corner tt` (bench/sine.py --points 16 --cycles 7), trim code 8, 20 minutes. Sixteen points resolve neither the SNDR nor the harmonics to better than a few dB, so this run only shows that the bench works.
 
-The full records at tt, ss_cold and ff_hot have not been run yet. They wait for the new front end (sample_tg sized with its groups, top_reset and the tracking edges).
+Second run: `signoff sim bench/long_runs.toml sine --corner tt --out build/sine/tt` on commit 388b332, trim code 11, 2 hours 26 minutes on one core. The transistor harmonics lie at or below -72 dBc, so the tracking network no longer limits the SNDR. The transistor SNDR is 1.6 dB below the model's noise-free 60.9 dB, which misses the aim of 1 dB. The model's harmonics (-69.6 to -75.7 dBc) are those of its own quantization in a 64-point record. The fitted delay was 24.0 ns (lag_ns), which is the tracking loop's time constant at tt. The codes differ from the model's by up to 7.4 LSB after that delay (model_error_after_lag_lsb), because this commit's sampling-edge deck still held for 30 ns and tracked for 150 ns and gave the model an offset of 7.4 mV at INN = 0.75 V (the deck now reads 0.0 mV there; see the design notes). An offset moves neither the SNDR nor the harmonics. The array of this commit still had its two sides 0.84% apart, which at a fixed INN is also an offset.
+
+A run at ss_cold on commit 103a590 was stopped by hand after 89 minutes, before it finished, to free the cores for the sign-off run. The full records at ss_cold and ff_hot are not made yet, so the noise-free transistor SNDR at ss_cold, which must be at least 60 dB, is not shown yet.
