@@ -52,35 +52,39 @@ operating conditions.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` that CI makes, on
-the schematic: the analog blocks as kit transistors and MIM capacitors with estimated wire loads,
-the logic as RTL in ngspice's d_cosim behind kit buffers, except in the supply bench, where it is
-the synthesised netlist of kit cells. No layout is drawn yet, so no figure is extracted. The model
-rows run 20 fixed mismatch seeds at each corner.
+Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` of `.ci/run` on a
+clean clone of commit 95cd646. The analog front end is simulated from its schematic (kit
+transistors and MIM capacitors, with estimated wire loads outside the array), the CDAC array from
+its Magic extraction, and the logic as RTL in ngspice's d_cosim behind kit buffers, except in the
+supply bench, where it is the synthesised netlist of kit cells. The sign-off tool labels the
+converter rows "on the schematic" even where they simulate the extracted array. The model rows
+run 20 fixed mismatch seeds at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Error of eight DC codes after offset and gain removal | 1 LSB (tt), 2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | codes, schematic |
-| The same at 1 MS/s (stretch) | 2 LSB | 0.00 LSB | 0.00 LSB | 0.00 LSB | codes_1msps, schematic |
-| Model codes against transistor codes | 1 LSB | 0 | 0 | 0 | codes, model against schematic |
-| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.887 to 0.899 | 1.036 to 1.043 | 0.959 to 0.985 | dacstep, schematic CDAC (not yet extracted) |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF) | 30 uA | 9.3 uA | | | supply, schematic, logic as kit transistors |
-| Trim code against the best code, 20 seeds | 1 step | 0 to 1 | 0 to 1 | 0 | trimsearch, model from block simulations |
-| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.2 dB | model, with .noise estimates |
-| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.48 LSB | 0.50 LSB | 0.55 LSB | model |
-| Converter offset, 20 seeds (reported) | none | -6.6 to 9.7 LSB | | | model |
-| Lowest node voltage while converting (project row) | -0.2 V | -0.148 V | -0.142 V | -0.156 V | codes, schematic |
-| Highest node voltage above VDD (project row) | 0.2 V | 0.027 V | 0.012 V | -0.181 V | codes, schematic |
+| Error of eight DC codes (INN = 0 to 1.5 V) after offset and gain removal | 1 LSB (tt), 2 LSB | 0.31 LSB | 0.31 LSB | 0.46 LSB | codes, schematic front end, extracted array |
+| The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 2.93 LSB (missed) | 1.34 LSB | codes_1msps, the same |
+| Model codes against transistor codes | 1 LSB | 1 | 1 | 0 | codes, model against the same |
+| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.958 to 1.249 | 0.942 to 1.193 | 0.859 to 1.202 | dacstep, extracted array |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF) | 30 uA | 10.3 uA | | | supply, schematic, logic as kit transistors |
+| Trim code against the best code, 20 seeds | 1 step | 0 | 0 | 0 | trimsearch, model from block simulations |
+| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.1 dB | 59.6 dB | 58.2 dB | model, with .noise estimates |
+| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.44 LSB | 0.48 LSB | model |
+| Converter offset, 20 seeds, worst INN (reported) | none | -11.0 to 4.2 LSB | | | model |
+| CDAC array area (reported) | none | 18308 um2 | | | layout |
+| Lowest node voltage while converting (project row) | -0.2 V | -0.184 V | -0.179 V | -0.190 V | codes, the same |
+| Highest node voltage above VDD (project row) | 0.2 V | -0.200 V | -0.036 V | -0.330 V | codes, the same |
+| Nodes with RST_N asserted in cycle 12 (project rows) | -0.2 V, VDD + 0.2 V | -0.146 V, VDD - 0.210 V | | | reset_conversion, the same |
 | Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, logic_reset (RTL in Icarus) |
-| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.57 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
+| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.77 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
 
-The codes benches convert inputs placed at the middle of a code, and every code landed on its
-ideal code less a constant of 0 to 2 codes, so the residual after offset and gain removal is
-zero. The model's offset row leaves out the 1 to 2.6 mV that the switches and the array add at
-the comparator (the codes bench measures it, the block deck of the model bench does not see it).
-The comparator and sampling noise in the SNDR row are estimates from .noise (ngspice has no
-periodic noise analysis), and the comparator noise is 0.195 mV rms at tt and 0.287 mV rms at
-ff_hot by the comparator_noise bench. Open findings and parts not built yet are listed in
+The array alone (signoff/cdac_array.toml, kind analog) has zero DRC errors, an LVS match and MSB
+steps within 0.15 LSB of 1 LSB at its best trim code on the extracted netlist. The codes pairs
+sit a quarter LSB from a transition, so a converter without error reads 0.31 LSB. The stretch row
+at 1 MS/s is missed at ss_cold and gates nothing. The comparator and sampling noise in the SNDR
+row are estimates from .noise (ngspice has no periodic noise analysis), and the SNDR tone of the
+model is not near Nyquist yet. A transistor sine near Nyquist at tt gave 59.4 dB against the
+model's 60.9 dB (doc/sine.md). Open findings and parts not built yet are listed in
 `signoff/pending` and in `doc/design_review.rst`.
 
 ## Sign-off
