@@ -27,7 +27,7 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 - **Sampling switches still on when the drivers engaged.** A bootstrapped gate takes about 1 ns to empty, so at r3 the drivers pulled INP and YP down to -0.46 V. The drivers now engage about 5 ns after the sampling switches open.
 - **Bit 9 dragged down at r3 (R16).** With one shared enable, bit 9's pull-up was still off when the pull-downs acted, because the NAND of the pull-up side is slower than the NOR of the pull-down side, and YP dipped to -0.49 V. Leading the pull-ups by two delay cells overshot YP to 2.10 V. The pull-downs now take their enable three inverters after the pull-ups.
 - **Low-Vt driver pull-up leaked into the tracking plates.** Held off by only VDD - VREF, a low-Vt PMOS on VREF leaked about 5 uA at ff, 125 C, 1.62 V, 49 mV across the 10 kOhm resistor. The standard PMOS was kept.
-- **LSB plates below -0.2 V at r1.** At r1 the LSB plates that return to VSS pull X down through their units, and X drags the plates that stay at VSS. The 4/0.3 X switch let X reach -0.58 V and BP3 -0.32 V at tt. A 32/0.3 switch keeps the codes bench's node_low at -0.19 V at tt, with 1.7 nA on XP at ff, 125 C (trim switches included) against 4.6 nA.
+- **LSB plates below -0.2 V at r1.** At r1 the LSB plates that return to VSS pull X down through their units, and X drags the plates that stay at VSS. The 4/0.3 X switch let X reach -0.58 V and BP3 -0.32 V at tt. A 32/0.3 switch keeps the codes bench's node_low at -0.19 V at tt, with 1.7 nA on XP at ff, 125 C (trim switches included) against 4.6 nA. The same dip took the floating trim plates to -0.64 V, which no bench watched; the codes bench's node rows now include the trim plates, and they hold with the 32/0.3 switch.
 - **Bootstrap bottom plate dragged down at turn-on.** The bottom plate was released before the switch gate had taken its share of the top plate's charge, so it went to -0.6 V and a 1.8 V device saw 2.2 V at ss_cold. The bottom plate is now held until the switch gate is up, through a 5 V device gated by the switch gate. Its own gate node dipped to -0.3 V through the overlap capacitance of its inverter, and 10 fF on that node keeps it above -0.04 V.
 - **Bootstrap turn-off (open).** At turn-off the top plate still follows the switch gate down and takes the bottom plate to about -0.3 V, which puts up to 2.28 V across two small devices at ff, 125 C, 1.98 V for under a nanosecond. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.07 V from edge overshoot.
 - **Bootstraps started cold after reset.** The logic held track and top_rst high during reset and while EN was low, so no bootstrap capacitor charged and the switch gate stalled near VDD - Vth. Reset and idle now hold the plates with both switches open, so every bootstrap charges.
