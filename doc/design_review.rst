@@ -106,12 +106,12 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
      - Review of the built sequence. RST_N cleared the code asynchronously as top_reset closed, so a reset during a conversion moved the plates while YP floated (YP near -0.6 V with code 1023 at INN = 0).
      - Minor
      - Reset is synchronous for the sequencer, the code and the phases. Its first three clock edges act as r0, r1 and r3: top_reset closes while the drivers hold the code, the LSB plates clear, and the plates are then held with both switches open. DATA and VALID still clear at once.
-     - ``reset_conversion`` bench (RST_N asserted in cycle 12 on the whole converter) with the project's rows ``reset_node_low`` and ``reset_node_high`` at tt; ``logic`` bench and ``logic_reset`` test cases of a reset in cycle 12. The run at ss_cold and ff_hot is not made yet (listed).
+     - ``reset_conversion`` bench (RST_N asserted in cycle 12 on the whole converter) with the project's rows ``reset_node_low`` and ``reset_node_high`` at tt; ``logic`` bench and ``logic_reset`` test cases of a reset in cycle 12. Outside CI, ``signoff sim signoff/giasplitsar.toml reset_conversion --corner ss_cold`` and ``--corner ff_hot`` (commit 5917c7f, schematic front end, extracted array) read -0.113 V and VDD - 0.061 V at ss_cold, -0.183 V and VDD - 0.322 V at ff_hot, with the first code after reset exact at both. A review of the reset and idle states read from the files found five cases that no bench covers yet (a release after one edge with EN low, a pulse that spans no edge, no clock, the reset hold at extreme inputs, EN and RST_N unsynchronised); they are listed as unmet.
    * - R19
      - Every converter bench held INN at 0.75 V, where the two top-plate levels agree, so a converter that ignores INN (an N bank that never closes) passed every row. At INN = 1.5 V the first build moved the offset by -6.8 LSB and took YP to 2.10 V. The same case came from a second reading of the plan.
      - Serious
      - The front end of R20, R16 and R24. The codes benches convert eight pairs at INN = 0, 0.4, 0.75 and 1.5 V, with INN through 2 kOhm and one offset and gain fitted over all eight against INP - INN.
-     - ``codes`` and ``codes_1msps`` at every corner, with the node rows; the crossings at INN = 0 and 1.5 V (doc/crossings.md).
+     - ``codes`` and ``codes_1msps`` at every corner, with the node rows; the crossings at INN = 0 and 1.5 V (Crossings), where codes misses at ff, 125 C, 1.62 V and node_low at four crossings (listed).
    * - R20
      - The low-Vt top_reset leaked 33 nA at INN = 0 and 1.6 uA at INN = 1.5 V, 1.62 V (ff, 125 C) against a budget of 0.15 nA of difference between the sides.
      - Serious

@@ -83,8 +83,10 @@ steps within 0.15 LSB of 1 LSB at its best trim code on the extracted netlist. T
 sit a quarter LSB from a transition, so a converter without error reads 0.31 LSB. The stretch row
 at 1 MS/s is missed at ss_cold and gates nothing. The comparator and sampling noise in the SNDR
 row are estimates from .noise (ngspice has no periodic noise analysis), and the SNDR tone of the
-model is not near Nyquist yet. A transistor sine near Nyquist at tt gave 59.4 dB against the
-model's 60.9 dB (doc/sine.md). Open findings and parts not built yet are listed in
+model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end,
+extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at ff_hot against the model's
+60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses at
+ff, 125 C, 1.62 V and the lowest node misses at four crossings (Crossings, recorded runs). Open findings and parts not built yet are listed in
 `signoff/pending` and in `doc/design_review.rst`.
 
 ## Sign-off

@@ -81,6 +81,22 @@ Command: `make crossings CROSSING_BENCHES="switches dacstep" LONG="signoff sim b
 
 Every figure holds its budget (loop 34 kOhm, top_reset at least five times the bank, 0.15 nA between the sides, 4.6 nA on XP) and the DAC steps hold the specification's 1 +- 0.5 LSB at every crossing.
 
-### Not run yet
+### Edges, droop and codes at every crossing
 
-The edges and codes benches (with their pairs at INN = 0 and 1.5 V) have not been run at any crossing, and the droop bench only at the two runs above, which were made on the first build's low-Vt top_reset.
+Command: `signoff sim bench/long_runs.toml edges droop codes -j 1` with the options of each crossing above and `--out build/crossings/CROSSING`, on commit 5917c7f (bootstrapped front end, extracted array). The edges and droop benches are on the schematic; codes simulates the extracted array inside the schematic converter.
+
+| Crossing | codes max error | model against transistors | node_low (codes) | node over VDD (codes) | edges node_low | edges device_max_v | droop, worst INN |
+|---|---|---|---|---|---|---|---|
+| ss_cold_1v98 | 0.31 LSB | 1 code | **-0.218 V** | -0.372 V | -0.267 V | 2.235 V | -0.7 uV |
+| ff_hot_1v62 | **2.30 LSB** | **6 codes** | **-0.347 V** | -0.010 V | -0.125 V | 1.881 V | -83.2 uV (1.5 V) |
+| tt_125c_1v62 | 0.34 LSB | 1 code | **-0.365 V** | -0.010 V | -0.127 V | 1.896 V | -54.7 uV (1.5 V) |
+| ss_rlow | 0.46 LSB | 0 codes | -0.198 V | -0.035 V | -0.115 V | 1.942 V | -0.9 uV |
+| ff_rhigh | 0.31 LSB | 1 code | **-0.200 V** | -0.328 V | -0.199 V | 2.287 V | -65.1 uV (1.5 V) |
+
+Figures in bold miss their limit (codes error 1 LSB at the typical corner and 2 LSB at the corners, model agreement 1 code, nodes at least -0.2 V). The droop holds the 146 uV budget at every crossing on the present front end.
+
+- At 1.62 V and 125 C (ff_hot_1v62, tt_125c_1v62) a node of the codes bench falls to -0.35 and -0.36 V, while the edges bench of sar_analog alone stays above -0.13 V there. The node and the conversion that takes it have not been found yet.
+- At ff_hot_1v62 the codes are off by 2.30 LSB after the fit and by 6 codes from the model. The cause is not found yet.
+- At 1.98 V (ss_cold_1v98, ff_rhigh) the lowest node is -0.218 and -0.200 V, 18 and 0.4 mV past the limit.
+- device_max_v above 1.98 V at 1.98 V is the bootstrap stress that the design notes describe.
+

@@ -78,3 +78,10 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 - **DAC step of 0.48 LSB at the searched trim code.** Trim code 7 to 8 jumped by 0.48 LSB. An off trim capacitor sits in series with about 20 fF on its floating bottom plate, so the two-unit bit switched 83 fF while the three smaller bits together switched only 54 fF. The three smaller capacitors were redrawn at 21, 34 and 57 fF, which gives steps of 0.14 to 0.22 LSB a code.
 - **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF, so that with that wiring it comes to 60.1 fF, and the searched trim code lands between 6 and 9 at the three corners (dacstep on the extracted array).
 - **P side's input weight 0.84% below the N side's.** Three P Y strips had the VSS guard of an N X strip 0.3 um below them, which put 14.5 fF more from YP to VSS, and the met5 band over a Y strip also loaded the X strip below it. Because INN enters both arrays, that made an offset of about 8 LSB at INN = 1.5 V that no trim or fit removes. A guard and a met5 band now sit in every gap between rows, and every trunk runs to the same height on both sides, so YP and YN match within 0.8 fF and XP and XN within 0.1 fF (layout/compare_sides.py), and the input weights within 0.06%. The N rows cannot be an exact mirror of the P rows, because the P rows map onto themselves under the point symmetry of the MSB units.
+
+## Open at the end of the crossings
+
+- **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench reads -0.35 V at ff_hot_1v62 and -0.36 V at tt_125c_1v62, and the codes at ff_hot_1v62 are 2.30 LSB off after the fit (6 codes from the model). The edges bench of sar_analog alone stays above -0.13 V at the same crossings, so the node is one that only a whole conversion reaches. Open.
+- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot). The stress therefore comes at turn-on, not at turn-off as first read. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
+- **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold`; the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
+- **CI time.** Of the 73 minutes of the clean-clone run, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed, of which about 11 s is the set-up of the devices). Allowing a 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Open.

@@ -25,9 +25,13 @@ All figures are from the schematic front end. The first run below used the first
 |---|---|---|---|---|---|---|---|
 | tt, 16 points, 7 periods, first build | 218.75 kHz | 60.6 | 64.9 | -63.6 | -67.6 | -71.2 | -70.1 |
 | tt, 64 points, 29 periods | 226.56 kHz | 59.4 | 60.9 | -73.8 | -74.8 | -72.0 | -86.7 |
+| ss_cold, 64 points, 29 periods | 226.56 kHz | 61.3 | 60.8 | -81.8 | -75.9 | -81.3 | -71.8 |
+| ff_hot, 64 points, 29 periods | 226.56 kHz | 61.5 | 60.8 | -82.4 | -70.6 | -85.6 | -76.1 |
 
 First run: `signoff sim bench/long_runs.toml sine_short --corner tt` (bench/sine.py --points 16 --cycles 7), trim code 8, 20 minutes. Sixteen points resolve neither the SNDR nor the harmonics to better than a few dB, so this run only shows that the bench works.
 
 Second run: `signoff sim bench/long_runs.toml sine --corner tt --out build/sine/tt` on commit 388b332, trim code 11, 2 hours 26 minutes on one core. The transistor harmonics lie at or below -72 dBc, so the tracking network no longer limits the SNDR. The transistor SNDR is 1.6 dB below the model's noise-free 60.9 dB, which misses the aim of 1 dB. The model's harmonics (-69.6 to -75.7 dBc) are those of its own quantization in a 64-point record. The fitted delay was 24.0 ns (lag_ns), which is the tracking loop's time constant at tt. The codes differ from the model's by up to 7.4 LSB after that delay (model_error_after_lag_lsb), because this commit's sampling-edge deck still held for 30 ns and tracked for 150 ns and gave the model an offset of 7.4 mV at INN = 0.75 V (the deck now reads 0.0 mV there; see the design notes). An offset moves neither the SNDR nor the harmonics. The array of this commit still had its two sides 0.84% apart, which at a fixed INN is also an offset.
 
-A run at ss_cold on commit 103a590 was stopped by hand after 89 minutes, before it finished, to free the cores for the sign-off run. The full records at ss_cold and ff_hot are not made yet, so the noise-free transistor SNDR at ss_cold, which must be at least 60 dB, is not shown yet.
+A run at ss_cold on commit 103a590 was stopped before it finished, to free the cores for the sign-off run.
+
+Third and fourth runs: `signoff sim bench/long_runs.toml sine --corner ss_cold --out build/sine/ss_cold` and the same with `--corner ff_hot`, on commit 5917c7f (the front end and extracted array of the sign-off run of commit 95cd646), about 2.5 hours each on one core. At ss_cold the transistor converter gave 61.3 dB noise-free, which holds the 60 dB that the noise needs, and 0.4 dB above the model's 60.8 dB. At ff_hot it gave 61.5 dB against 60.8 dB. Both gaps lie within 1 dB, and every transistor harmonic lies at or below -70.6 dBc. The fitted delays were 28.5 ns (ss_cold) and 20.0 ns (ff_hot), and the codes differ from the model's by at most 1.6 and 1.5 LSB after that delay. The trim codes were 4 and 6.
