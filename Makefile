@@ -4,7 +4,7 @@ CONFIG := signoff/giasplitsar.toml
 SIM := signoff sim $(CONFIG)
 # Outside CI: two more corners and the long benches. Two cores, so that at most two ngspice run.
 LONG := signoff sim bench/long_runs.toml -j 2
-CROSSING_BENCHES := comparator switches dacstep droop codes
+CROSSING_BENCHES := comparator switches dacstep droop edges codes
 
 .PHONY: all logic cdac mag plot typ corners dacstep supply model trimsearch droop switches edges comparator flow crossings sine test signoff layout datasheet clean
 

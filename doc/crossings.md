@@ -22,9 +22,10 @@ Each crossing runs the shortest bench of each block and the codes bench:
 | switches | sample_switch, sample_resistor, bootstrap, top_reset | switch resistance, time constants and leakage over 0 to 1.5 V |
 | dacstep | plate_driver, cdac_array, trim_switch | DAC steps at the 31 MSB transitions with the searched trim |
 | droop | top_reset, trim_switch, the model path | droop of YP - YN at INN = 0, 0.75 and 1.5 V, and the sampling-edge offset at each INN |
+| edges | sar_analog | node extremes and device stress at the r0 and r3 edges for four (INN, INP) pairs |
 | codes | the whole converter | the eight pairs at INN = 0, 0.4, 0.75 and 1.5 V, and the node extremes |
 
-`make crossings` runs all five benches at all five crossings on two cores and keeps the printed figures in build/crossings/CROSSING.txt. The codes bench takes about 12 minutes a crossing.
+`make crossings` runs all six benches at all five crossings on two cores and keeps the printed figures in build/crossings/CROSSING.txt. The codes bench takes about 25 minutes a crossing on one core.
 
 ## Recorded runs
 

@@ -81,7 +81,61 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 
 ## Open at the end of the crossings
 
+- **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench at the crossings (Crossings, edges, droop and codes at every crossing) takes a node to -0.36 V and misses its codes at ff, 125 C, 1.62 V, while the edges bench of sar_analog alone stays above -0.13 V there. So the node is one that only a whole conversion reaches. Open.
+- **Bootstrap bottom plate dragged down at turn-on.** The bottom plate was released before the switch gate had taken its share of the top plate's charge, so it went to -0.6 V and a 1.8 V device saw 2.2 V at ss_cold. The bottom plate is now held until the switch gate is up, through a 5 V device gated by the switch gate. Its own gate node dipped to -0.3 V through the overlap capacitance of its inverter, and 10 fF on that node keeps it above -0.04 V.
+- **Bootstrap turn-off (open).** At turn-off the top plate still follows the switch gate down and takes the bottom plate to about -0.3 V, which puts up to 2.28 V across two small devices at ff, 125 C, 1.98 V for under a nanosecond. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.07 V from edge overshoot.
+- **Bootstraps started cold after reset.** The logic held track and top_rst high during reset and while EN was low, so no bootstrap capacitor charged and the switch gate stalled near VDD - Vth. Reset and idle now hold the plates with both switches open, so every bootstrap charges.
+
+## Comparator
+
+- **SR latch straight on the StrongARM outputs.** The NAND latch loads its two inputs differently in each state, which gave an offset of about 0.45 to 0.5 mV whose sign followed the last decision, and every decision at 0.33 mV after a 1 went wrong. Fix: two minimum inverters on each side give both StrongARM outputs the same load.
+- **No nrd and nrs on the devices.** The operating point of the .noise deck failed and silently fell back to a transient one, in which the held input copies sat near 0 V, so gm read 1000 times low and the noise 20 mV. Fix: nrd = nrs = 0.29/W on every device, the held copies take their bias from sources at the gates, and both comparator decks check the bias first.
+- **First tail of 4/0.15.** It put the pair in strong inversion (about 195 uA a side, gm/Id near 7.5) and gave 0.27 mV of noise at tt and 0.40 mV at ff_hot. Fix: a 1/1 tail in triode. The noise estimate (comparator_noise bench, schematic) fell to 0.195 and 0.287 mV, and the decision time at ss_cold rose from 1.2 to 8.9 ns against 20 ns.
+
+## Benches
+
+- **The weights bench took 15 minutes for one corner.** A transient step of 0.2 ns also capped ngspice's largest step, and all 16 trim codes were simulated. Fix: a step of 5 ns leaves the step size to the error control, and only trim codes 0, 1, 2, 4 and 8 are simulated. Each trim bit adds a fixed capacitance to X, so the reciprocal of every weight is linear in the trim bits and the other codes follow by superposition. The superposed table matched a run of all 16 codes to 0.001 LSB in the MSB-transition error at tt. The bench now takes about 70 s.
+- **A looser reltol moved the weights.** With reltol = 1e-3 the MSB-transition steps derived from the weights moved by up to 0.14 LSB, and trtol = 200 broke the sampled measurements. The project keeps reltol = 1e-4.
+
+- **The comparator noise estimate failed under mismatch.** In the first whole sign-off run one sample of 60 (ss_cold, seed 17) gave 54.4 dB of SNDR, because the noise deck, run with the sample's mismatch, read 776 uV: the mismatch offset swamped its 1 mV gain transient, and the window and gain came out at 0.19 ns and 0.62. The noise deck now runs on the nominal devices (the mismatch switch is set to 0 after the header), which gives 135 uV for that sample, and the 20 seeds at ss_cold then gave 59.7 to 60.4 dB.
+- **The 1 MS/s run stopped on its last time point.** The codes bench at 13 MHz ended exactly on a clock edge, and ngspice stopped there with "timestep too small". The converter runs now end between clock edges.
+- **The trim search refused a bank whose steps are out of order.** With the trim bus wired in reverse (the planted fault), the steps between neighbouring trim codes change sign, and the averaging count was taken from the smallest signed step, which was negative, so the bench crashed instead of reporting a wrong code. The count now takes the smallest step of either sign, and the fault is reported as a code 13 steps from the best.
+- **The model bench hid the model package.** With bench/ first on the Python path, bench/model.py was imported in place of the model package. The bench scripts now put the project root first and append bench/.
+
+- **The offset grew with INN in the sampling-edge deck.** The deck read 2.0 to 12.9 mV from INN = 0 to 1.5 V at tt and up to 68 mV at ss_cold. It held for 30 ns and tracked for 150 ns, so the bootstrap capacitors were only partly recharged and the P bank, released from code 0 while the N bank held code 512, had not settled (16.5 mV short at INN = 1.5 V). With a 150 ns hold and the converter's 460 ns of tracking the spread is 0.89 mV at tt and 0.74 mV at ss_cold. The rest is the charge that top_reset and its bootstrap push into the INN pin at r3 (0.38 mV at tt, up to 1.8 mV at ff_hot on the schematic array) and the 0.06% left between the two sides of the drawn array.
+- **Our benches hid the sign-off tool's ngspice settings.** block_weights, trimsearch and the new decks wrote their own .spiceinit with only num_threads=1, which replaced the tool's file (ng_nomodcheck, ngbehavior=hsa, numdgt=10). At ss_cold every sar_analog deck then stopped in BSIM4's parameter check of the hvt PMOS in dlygate4sd3_1. The benches no longer write one.
+- **Droop at code 512 on both sides read exactly zero.** Without mismatch the two halves are the same circuit, so their droop cancels. The droop deck holds code 511 on the P side (XP at its highest) after sampling INP = INN - LSB/2.
+- **Quarter-LSB sides that alternated in conversion order leaned on the fitted gain.** That placement gave 0.43 LSB for a perfect converter, and a 1.5 LSB error at one pair read only 0.87 LSB. With the sides alternating along the code range a perfect converter gives 0.31 LSB and every sensed 1.5 LSB error reads at least 1.09 LSB.
+- **Block decks started with an empty bootstrap.** An operating point has no charge history, so a deck that starts with top_rst high starts with an empty boost capacitor. The block decks hold for 50 ns with the switches open first.
+
+## Logic
+
+- **track and top_rst merged in synthesis.** Yosys folded the two equal flip-flops into one. A keep attribute on each phase flip-flop holds them apart, and a test of the built netlist checks that each phase has its own flip-flop.
+- **Isolation cells picked by ABC.** The mapper chose two lpflow isolation cells. They are excluded with dont_use, as the kit's own flow does.
+- **No reset at time 0 in d_cosim.** d_cosim passes no event for a level that is already present at t = 0, so an RST_N that starts low only resets the RTL at the first clock edge. The converter benches start RST_N high and pull it low after 5 ns.
+- **EN changed on the clock edge in the testbench.** The RTL passed but the gate netlist sampled the old value. The testbench now changes its inputs 37 ns before the edge.
+- **ORFS merged the phase flip-flops again.** The stock flow runs its own synthesis, which folded track and top_rst as Yosys had. A hook applies the same keep attribute in the flow.
+- **Fast-corner hold slack of 0.1 ns.** With the flow's hold margin of 0.1 ns the routed block met hold at the fast corner by 0.1001 ns. The margin is now 0.25 ns, which leaves 0.25 ns.
+
+- **Clearing the code in reset moved the floating top plates (R18).** An asynchronous clear in cycle 12 took YP to about -0.6 V at code 1023 and INN = 0. Holding the code instead would leave it unknown after power-up, and an asynchronous jump to the hold state from tracking would drive the old code onto plates sitting at INP. Reset is now synchronous for the sequencer, the code and the phases, and runs r0, r1 and r3 at its first three clock edges (DATA and VALID still clear at once).
+- **The gate-level smoke deck gave a wrong code.** With ngspice's default step limit the cycle counter went from 1 to 0 at one edge, so the conversion restarted and published 320 instead of 300. The deck caps the step at 0.5 ns.
+- **The first reset bench stopped with timestep too small.** RST_N rose on a falling clock edge inside d_cosim. Both RST_N edges now sit a quarter cycle from any clock edge.
+
+## Layout
+
+The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff extract signoff/cdac_array.toml cdac_array` and the array_steps bench of the array alone, on the extracted netlist at tt.
+
+- **LSB array 9 LSB heavy in the first extraction.** The bench stepped both sides at once, and the drawn array coupled each X to the other side's Y (12 fF from XN to YP). The sides now step one after the other and each weight is taken on YP - YN, and a VSS guard above every X strip cut that coupling to 0.75 fF.
+- **Trim codes out of order.** Code 4 weighed more than code 3 and code 8 more than code 7, because the floating bottom plates of the off trim capacitors followed driven neighbours through parallel tracks (10.7 fF from TP3 to BP0). The trim cells moved next to their exit edge, with VSS guard tracks on both sides.
+- **MSB-transition steps spread from 0.45 to 1.18 LSB at zero mean weight error.** The Y strips crossed the bottom-plate trunks and added about 0.15 fF to Y per crossing, which is 0.36% of the one-unit group and counts about 32 times on an LSB plate. The trunks moved to met1 under a VSS met3 plane, the MSB units then matched within 0.08%, and the spread fell to 0.15 LSB.
+- **Bit 8 had 6.5 fF onto X.** The bridge's bottom plate ran as a met2 track beside the BP8 and BP9 tracks. It now rises through via3 straight to the X strip.
+- **DAC step of 0.48 LSB at the searched trim code.** Trim code 7 to 8 jumped by 0.48 LSB. An off trim capacitor sits in series with about 20 fF on its floating bottom plate, so the two-unit bit switched 83 fF while the three smaller bits together switched only 54 fF. The three smaller capacitors were redrawn at 21, 34 and 57 fF, which gives steps of 0.14 to 0.22 LSB a code.
+- **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF, so that with that wiring it comes to 60.1 fF, and the searched trim code lands between 6 and 9 at the three corners (dacstep on the extracted array).
+- **P side's input weight 0.84% below the N side's.** Three P Y strips had the VSS guard of an N X strip 0.3 um below them, which put 14.5 fF more from YP to VSS, and the met5 band over a Y strip also loaded the X strip below it. Because INN enters both arrays, that made an offset of about 8 LSB at INN = 1.5 V that no trim or fit removes. A guard and a met5 band now sit in every gap between rows, and every trunk runs to the same height on both sides, so YP and YN match within 0.8 fF and XP and XN within 0.1 fF (layout/compare_sides.py), and the input weights within 0.06%. The N rows cannot be an exact mirror of the P rows, because the P rows map onto themselves under the point symmetry of the MSB units.
+
+## Open at the end of the crossings
+
 - **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench reads -0.35 V at ff_hot_1v62 and -0.36 V at tt_125c_1v62, and the codes at ff_hot_1v62 are 2.30 LSB off after the fit (6 codes from the model). The edges bench of sar_analog alone stays above -0.13 V at the same crossings, so the node is one that only a whole conversion reaches. Open.
-- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot). The stress therefore comes at turn-on, not at turn-off as first read. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
-- **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold`; the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
-- **CI time.** Of the 73 minutes of the clean-clone run, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed, of which about 11 s is the set-up of the devices). Allowing a 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Open.
+- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench on the schematic front end (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). The stress therefore comes at turn-on, not at turn-off as first read. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
+- **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold` (schematic front end, extracted array); the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
+- **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed, of which about 11 s is the set-up of the devices). Allowing a 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Open.
