@@ -29,7 +29,6 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 - **Low-Vt driver pull-up leaked into the tracking plates.** Held off by only VDD - VREF, a low-Vt PMOS on VREF leaked about 5 uA at ff, 125 C, 1.62 V, 49 mV across the 10 kOhm resistor. The standard PMOS was kept.
 - **LSB plates below -0.2 V at r1.** At r1 the LSB plates that return to VSS pull X down through their units, and X drags the plates that stay at VSS. The 4/0.3 X switch let X reach -0.58 V and BP3 -0.32 V at tt. A 32/0.3 switch keeps the codes bench's node_low at -0.19 V at tt, with 1.7 nA on XP at ff, 125 C (trim switches included) against 4.6 nA. The same dip took the floating trim plates to -0.64 V, which no bench watched; the codes bench's node rows now include the trim plates, and they hold with the 32/0.3 switch.
 - **Bootstrap bottom plate dragged down at turn-on.** The bottom plate was released before the switch gate had taken its share of the top plate's charge, so it went to -0.6 V and a 1.8 V device saw 2.2 V at ss_cold. The bottom plate is now held until the switch gate is up, through a 5 V device gated by the switch gate. Its own gate node dipped to -0.3 V through the overlap capacitance of its inverter, and 10 fF on that node keeps it above -0.04 V.
-- **Bootstrap turn-off (open).** At turn-off the top plate still follows the switch gate down and takes the bottom plate to about -0.3 V, which puts up to 2.28 V across two small devices at ff, 125 C, 1.98 V for under a nanosecond. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.07 V from edge overshoot.
 - **Bootstraps started cold after reset.** The logic held track and top_rst high during reset and while EN was low, so no bootstrap capacitor charged and the switch gate stalled near VDD - Vth. Reset and idle now hold the plates with both switches open, so every bootstrap charges.
 
 ## Comparator
@@ -82,6 +81,6 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 ## Open at the end of the crossings
 
 - **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench at the crossings (Crossings, edges, droop and codes at every crossing) takes a node to -0.36 V and misses its codes at ff, 125 C, 1.62 V, while the edges bench of sar_analog alone stays above -0.13 V there. So the node is one that only a whole conversion reaches. Open.
-- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench on the schematic front end (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). The stress therefore comes at turn-on, not at turn-off as first read. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
+- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench on the schematic front end (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). The stress therefore comes at turn-on, not at turn-off as first read. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.10 V from edge overshoot at turn-off. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
 - **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold` (schematic front end, extracted array); the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
 - **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed, of which about 11 s is the set-up of the devices). Allowing a 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Open.
