@@ -9,6 +9,9 @@ comparator input-referred noise from .noise over the integration window
 * Left out: the cross-coupled pair and the output reset, whose noise G divides, the fall of gm
 * during integration, the averaging after the peak, and the top-plate kT/C, which is budgeted apart.
 
+* ngspice has no .noise with KLU, which the project's options choose
+.options sparse
+
 vdd vdd 0 {vdd}
 vss vss 0 0
 

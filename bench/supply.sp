@@ -5,15 +5,21 @@ supply current of the converter at 500 kS/s, logic as kit transistors
 .param period={1/6.5e6}
 
 * SUPPLIES
+* The meters sit after the decoupling, so that each conversion's own charge is read, not the
+* decoupling capacitors' slow recharge.
 Vsupply vdd_source 0 {vdd}
-Rsupply vdd_source vdd 1
-Csupply vdd 0 100n
+Rsupply vdd_source vdd_bus 1
+Csupply vdd_bus 0 100n
+Vsupply_meter vdd vdd_bus 0
 Vreference vref_source 0 {vref}
-Rreference vref_source vref 10
-Creference vref 0 100n
+Rreference vref_source vref_bus 10
+Creference vref_bus 0 100n
+Vreference_meter vref vref_bus 0
 
 * INPUTS
-Vinp_source inp_source 0 0.62
+* Conversion n starts at r0 = (3.25 + 13 n) periods. The first one settles the bootstraps, and
+* the next three take a code near mid-scale and both end codes, whose reference charge differs.
+Vinp_source inp_source 0 PWL(0 0.62 {29.25*period+2n} 0.62 {29.25*period+3n} 0 {42.25*period+2n} 0 {42.25*period+3n} 1.5)
 Rinp_source inp_source inp 1k
 Vinn_source inn_source 0 0.75
 Rinn_source inn_source inn 1k
@@ -49,12 +55,21 @@ Cload_data1 data1 0 10f
 Cload_data0 data0 0 10f
 Cload_valid valid 0 10f
 
-* Conversion n starts at r0 = (3.25 + 13 n) periods; conversions 2 to 4 are averaged.
-.tran 5n {68.5*period}
-.meas tran vdd_avg avg i(Vsupply) from={29.25*period} to={68.25*period}
-.meas tran vref_avg avg i(Vreference) from={29.25*period} to={68.25*period}
-.meas tran valid_seen max v(valid) from={29.25*period} to={68.25*period}
-.meas tran vdd_ua param='-vdd_avg*1e6'
-.meas tran vref_ua param='-vref_avg*1e6'
-.meas tran current_ua param='-(vdd_avg+vref_avg)*1e6'
+.tran 5n {55.5*period}
+.meas tran vdd_1 avg i(Vsupply_meter) from={16.25*period} to={29.25*period}
+.meas tran vref_1 avg i(Vreference_meter) from={16.25*period} to={29.25*period}
+.meas tran valid_1 max v(valid) from={16.25*period} to={29.25*period}
+.meas tran current_1_ua param='-(vdd_1+vref_1)*1e6'
+.meas tran vdd_2 avg i(Vsupply_meter) from={29.25*period} to={42.25*period}
+.meas tran vref_2 avg i(Vreference_meter) from={29.25*period} to={42.25*period}
+.meas tran valid_2 max v(valid) from={29.25*period} to={42.25*period}
+.meas tran current_2_ua param='-(vdd_2+vref_2)*1e6'
+.meas tran vdd_3 avg i(Vsupply_meter) from={42.25*period} to={55.25*period}
+.meas tran vref_3 avg i(Vreference_meter) from={42.25*period} to={55.25*period}
+.meas tran valid_3 max v(valid) from={42.25*period} to={55.25*period}
+.meas tran current_3_ua param='-(vdd_3+vref_3)*1e6'
+.meas tran vdd_ua param='-min(min(vdd_1,vdd_2),vdd_3)*1e6'
+.meas tran vref_ua param='-min(min(vref_1,vref_2),vref_3)*1e6'
+* The worst of the three conversions
+.meas tran current_ua param='max(max(current_1_ua,current_2_ua),current_3_ua)'
 .end

@@ -83,4 +83,8 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 - **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench at the crossings (Crossings, edges, droop and codes at every crossing) takes a node to -0.36 V and misses its codes at ff, 125 C, 1.62 V, while the edges bench of sar_analog alone stays above -0.13 V there. So the node is one that only a whole conversion reaches. Open.
 - **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench on the schematic front end (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). The stress therefore comes at turn-on, not at turn-off as first read. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.10 V from edge overshoot at turn-off. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
 - **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold` (schematic front end, extracted array); the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
-- **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed, of which about 11 s is the set-up of the devices). Allowing a 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Open.
+- **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed). Three attempts were made:
+  - A 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Most of its points sit in the few nanoseconds after r0, after the drivers let go and after r3, where many devices switch at once.
+  - ngspice's KLU solver in place of Sparse (`klu` in the project's options). Two copies of the sampling-edge deck at tt, run side by side, took 75 s with KLU and 98 s without, and their top plates agreed within 1 uV. ngspice runs no .noise under KLU, so the comparator noise deck selects Sparse itself. The codes bench at tt still took 24 minutes (1434 s of ngspice, on a machine with five other runs).
+  - The supply deck reads each conversion at meters after the decoupling, so one conversion a code is enough, and takes three codes (near mid-scale, 0 and 1023) where it used to average three conversions of one. It simulates 55.5 clock periods in place of 68.5 and took 1194 s against 1255 s at tt.
+  Open.
