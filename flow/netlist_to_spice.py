@@ -129,8 +129,12 @@ def convert(netlist, top, cell_pins, source="a Yosys netlist"):
         if FLIP_FLOP.search(kind):
             flip_flops += 1
 
+        # Yosys lists the directions of connected pins only. The kit cells
+        # that it read as blackboxes give the rest.
         connections = cell["connections"]
-        directions = cell.get("port_directions", {})
+        library_ports = modules.get(kind, {}).get("ports", {})
+        directions = {pin: port.get("direction") for pin, port in library_ports.items()}
+        directions |= cell.get("port_directions", {})
         unknown = set(connections) - set(cell_pins[kind])
         if unknown:
             raise NetlistError(f"cell {kind} has no pin {', '.join(sorted(unknown))}")

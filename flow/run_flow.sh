@@ -64,6 +64,11 @@ for corner in slow fast; do
     END { if (bad || !seen) exit 1; printf "%.4f\n", least }
   ' "$log") || fail "unreadable slack in $log"
 
+  awk -v corner="$corner" '/^input_window / {
+    printf "%s corner, %s %s at the CLK pin: %s ns\n", corner, $2, $3, $4
+  }' "$log"
+  [[ $(grep -c '^input_window ' "$log") == 4 ]] || fail "no input window of en and rst_n in $log"
+
   electrical[$corner]=$(sed -n 's/^electrical_violations \([0-9][0-9]*\)$/\1/p' "$log")
   [[ ${electrical[$corner]} =~ ^[0-9]+$ ]] || fail "no electrical rule count in $log"
 done

@@ -26,8 +26,29 @@ module sar_ctrl (
   logic       finishing;      // cycle 12 of a running conversion
   logic       deciding;       // cycles 3 to 12 of a running conversion
   logic       deciding_late;  // deciding, half a cycle later
-  logic       reset_once;     // at least one rising edge seen in reset
+  logic       reset_pending;  // RST_N low since the last rising edge
+  logic       reset_taken;    // RST_N low at the last rising edge
+  logic       reset_once;     // at least one reset step run
   logic       reset_twice;    // at least two
+  logic       reset_thrice;   // all three
+  logic       reset_request;  // RST_N low, or a pulse since the last edge
+  logic       resetting;      // this edge runs a reset step
+
+  // RESET REQUEST
+  // A pulse of RST_N that ends between two edges is kept in reset_pending,
+  // and the next edge takes it as a reset. Its set is the only asynchronous
+  // one besides the output register, and it reaches the phases and the code
+  // through their D inputs alone. Once a reset has started, its three steps
+  // run to the end whether RST_N is still low or not.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reset_pending <= 1'b1;
+    else
+      reset_pending <= 1'b0;
+  end
+
+  assign reset_request = !rst_n || (reset_pending && !reset_taken);
+  assign resetting     = reset_request || (reset_once && !reset_thrice);
 
   // NEXT STATE
   // Reset is synchronous, so that no plate moves between clock edges. Its
@@ -42,7 +63,7 @@ module sar_ctrl (
   logic [9:0] dac_next;
 
   always_comb begin
-    if (!rst_n) begin
+    if (resetting) begin
       busy_next     = 1'b0;
       cycle_next    = 4'd0;
       tracking_next = !reset_twice;
@@ -69,10 +90,10 @@ module sar_ctrl (
     // takes X to ground, and the MSB bits hold to the end of tracking, while
     // their drivers let go. The LSB plates return to VSS from r1. Outside a
     // conversion and its tracking the code holds.
-    if (!rst_n) begin
+    if (resetting) begin
       if (!reset_once)
         dac_next = dac;
-      else if (tracking_next)
+      else if (!reset_twice)
         dac_next = dac & MsbMask;
       else
         dac_next = FirstCode;
@@ -90,13 +111,15 @@ module sar_ctrl (
 
   // SEQUENCER AND SAR REGISTER
   always_ff @(posedge clk) begin
-    reset_once  <= !rst_n;
-    reset_twice <= !rst_n && reset_once;
-    busy        <= busy_next;
-    cycle       <= cycle_next;
-    finishing   <= busy_next && cycle_next == LastCycle;
-    deciding    <= busy_next && !tracking_next;
-    dac         <= dac_next;
+    reset_taken  <= !rst_n;
+    reset_once   <= resetting;
+    reset_twice  <= resetting && reset_once;
+    reset_thrice <= resetting && reset_twice;
+    busy         <= busy_next;
+    cycle        <= cycle_next;
+    finishing    <= busy_next && cycle_next == LastCycle;
+    deciding     <= busy_next && !tracking_next;
+    dac          <= dac_next;
   end
 
   // PHASE OUTPUTS
@@ -125,8 +148,8 @@ module sar_ctrl (
       data  <= '0;
       valid <= 1'b0;
     end else begin
-      valid <= finishing;
-      if (finishing)
+      valid <= finishing && !reset_request;
+      if (finishing && !reset_request)
         data <= {dac[9:1], comp};
     end
   end

@@ -46,7 +46,9 @@ def test_bench_rtl():
 
 
 def test_reset_rtl():
-    assert figure(run_test("reset", "rtl"), "unknown_outputs") == 0
+    output = run_test("reset", "rtl")
+    assert figure(output, "unknown_outputs") == 0
+    assert figure(output, "failures") == 0
 
 
 def test_bench_gates(built):
@@ -54,7 +56,9 @@ def test_bench_gates(built):
 
 
 def test_reset_gates(built):
-    assert figure(run_test("reset", "gates"), "unknown_outputs") == 0
+    output = run_test("reset", "gates")
+    assert figure(output, "unknown_outputs") == 0
+    assert figure(output, "failures") == 0
 
 
 def test_figure_needs_its_line():
@@ -175,6 +179,19 @@ def test_converter_undefined_constant_fails():
     netlist = small_netlist()
     netlist["modules"]["tiny"]["cells"]["$abc$2"]["connections"]["B"] = ["x"]
     with pytest.raises(netlist_to_spice.NetlistError, match="undefined"):
+        convert(netlist)
+
+
+def test_converter_tie_output_from_cell_module():
+    netlist = small_netlist()
+    tie = netlist["modules"]["tiny"]["cells"]["$auto$4"]
+    tie["port_directions"] = {"LO": "output"}
+    netlist["modules"]["sky130_fd_sc_hd__conb_1"] = {
+        "ports": {"HI": {"direction": "output", "bits": [2]}, "LO": {"direction": "output", "bits": [3]}}}
+    text, _, _ = convert(netlist)
+    assert text == EXPECTED
+    del netlist["modules"]["sky130_fd_sc_hd__conb_1"]
+    with pytest.raises(netlist_to_spice.NetlistError, match="input pin HI"):
         convert(netlist)
 
 

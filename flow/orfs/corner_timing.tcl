@@ -92,3 +92,23 @@ puts "electrical_violations $electrical"
 report_checks -path_delay max -group_path_count 1 -format full_clock_expanded
 report_checks -path_delay min -group_path_count 1 -format full_clock_expanded
 report_check_types -max_slew -max_capacitance -violators
+
+# INPUT WINDOW
+# Setup and hold of EN and RST_N at the CLK pin, which the ports table states.
+# The port budgets above are replaced, so this comes last.
+set period [get_property [get_clocks clk] period]
+set_input_delay 0.0 -clock clk [get_ports {en rst_n}]
+foreach port {en rst_n} {
+  foreach {delay name} {max setup min hold} {
+    set least ""
+    foreach path_end [find_timing_paths -from [get_ports $port] -path_delay $delay -group_path_count 1] {
+      set slack [sta::time_sta_ui [$path_end slack]]
+      if {$least eq "" || $slack < $least} { set least $slack }
+    }
+    if {$least eq ""} {
+      error "no $name path from $port"
+    }
+    set need [expr {$name eq "setup" ? $period - $least : -$least}]
+    puts [format "input_window %s %s %.4f" $port $name $need]
+  }
+}

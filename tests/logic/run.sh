@@ -41,3 +41,10 @@ vvp -n "$out/$top.$view.vvp" | tee "$out/$top.$view.log"
 
 grep -Eq "^$figure = [0-9]+$" "$out/$top.$view.log" \
   || { echo "run.sh: no $figure line in the output" >&2; exit 2; }
+
+# The reset cases count their own failures, and any of them fails the test.
+if [[ $test == reset ]]; then
+  failures=$(sed -n 's/^failures = \([0-9][0-9]*\)$/\1/p' "$out/$top.$view.log")
+  [[ $failures =~ ^[0-9]+$ ]] || { echo "run.sh: no failures line in the output" >&2; exit 2; }
+  (( failures == 0 )) || { echo "run.sh: $failures reset case failures" >&2; exit 1; }
+fi
