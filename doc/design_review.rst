@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 cases by hand from the kit's model parameters. The first built sequence was read again (R16 to
 R18), and so was the first build, with short simulations (R19 to R25). A second reading of the
 plan raised three cases, which are the same as R19, R24 and R25 and are entered there. B1 was
-found while the front end was rebuilt. The table keeps each finding, the fix and the test or run
+found while the front end was rebuilt, and B2 to B6 by a reading of the reset and idle states
+that followed it. The table keeps each finding, the fix and the test or run
 that covers it now. Anything not built yet stands in ``signoff/pending``.
 
 .. list-table::
@@ -145,8 +146,33 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - B1
      - A bootstrap charges only while its switch is off, and the logic held both switches on during reset and while idle, so from power-up the switch gates stalled near VDD - Vth and a long idle would drain them. Found while the bootstrapped front end was built.
      - Serious
-     - Reset and idle hold the plates with the drivers on and both switches open, and the comparator is clocked only in cycles 3 to 12 of a conversion. This changes the plan's reset and idle states and has had no independent review yet (listed).
+     - Reset and idle hold the plates with the drivers on and both switches open, and the comparator is clocked only in cycles 3 to 12 of a conversion. This changes the plan's reset and idle states, which were then read again (B2 to B6).
      - ``logic`` bench and ``logic_reset`` test (the phases in reset and idle); ``codes`` and ``reset_conversion`` start from a reset.
+   * - B2
+     - RST_N released after one CLK edge with EN low: the reset steps were counted only while RST_N was low, so the LSB clear was skipped and the next edge cleared the LSB plates as top_reset opened, with X floating.
+     - Serious
+     - Once a reset has started, its three steps run to the end whatever RST_N does.
+     - ``logic_reset`` case "release after one edge" (RTL and synthesised netlist), which watches that top_reset never opens while the LSB code moves. Not run on transistors.
+   * - B3
+     - An RST_N pulse that spans no CLK edge cleared DATA and VALID only, and the running conversion went on and published its code.
+     - Serious
+     - ``reset_pending`` is set at once when RST_N falls and the next edge takes it as a reset. It reaches the phases and the code only through their D inputs, so no plate moves between edges, and DATA and VALID do not load at that edge.
+     - ``logic_reset`` cases "pulse between edges" in cycles 6 and 12.
+   * - B4
+     - With no clock the phases and the code freeze at their last or power-up state, and track and drive may both be high, loading INP and INN through 10 kOhm.
+     - Moderate
+     - A requirement in the ports table: CLK runs from power-up and may stop only while the plates hold. An asynchronous clear of the phases would move plates (R18).
+     - ``logic_reset`` cases "clock stopped in reset" and "clock stopped in the hold". The load current at power-up was not run.
+   * - B5
+     - EN and RST_N reach several phase flip-flops with no synchroniser, and their setup and hold to CLK were not stated.
+     - Moderate
+     - A window in the ports table: setup 5 ns and hold 0 ns to the rising edge of CLK, both driven from logic clocked by CLK. The routed block needs at most 4.48 ns of setup at its slow corner. A synchroniser would add an edge to every conversion start and reset end.
+     - ``flow`` prints the window at the CLK pin at both corners; ``logic_reset`` case "inputs at the ends of their window". A setup violation cannot be shown in a zero-delay or unit-delay simulation.
+   * - B6
+     - The reset hold keeps the first trial of the sample taken in reset, so YP sits at about 2.18 V (INP = 0, INN = 1.5 V) or -0.68 V (INP = 1.5 V, INN = 0) for the whole reset. Estimated, not run.
+     - Moderate
+     - None yet (listed).
+     - None yet.
 
 Switch bench
 ------------

@@ -65,6 +65,9 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 - **Clearing the code in reset moved the floating top plates (R18).** An asynchronous clear in cycle 12 took YP to about -0.6 V at code 1023 and INN = 0. Holding the code instead would leave it unknown after power-up, and an asynchronous jump to the hold state from tracking would drive the old code onto plates sitting at INP. Reset is now synchronous for the sequencer, the code and the phases, and runs r0, r1 and r3 at its first three clock edges (DATA and VALID still clear at once).
 - **The gate-level smoke deck gave a wrong code.** With ngspice's default step limit the cycle counter went from 1 to 0 at one edge, so the conversion restarted and published 320 instead of 300. The deck caps the step at 0.5 ns.
 - **The first reset bench stopped with timestep too small.** RST_N rose on a falling clock edge inside d_cosim. Both RST_N edges now sit a quarter cycle from any clock edge.
+- **A reset released after one edge cleared the LSB plates as top_reset opened.** The reset steps were counted only while RST_N was low, so a release after the first edge skipped the LSB clear and the next edge cleared the LSB plates with X floating. Once a reset has started, its three steps now run to the end whatever RST_N does.
+- **An RST_N pulse between two edges did not reset the sequencer.** Only DATA and VALID cleared, and the conversion went on and published its code. A flip-flop set at once by RST_N now holds the request for the next edge, and reaches the phases and the code only through their D inputs.
+- **netlist_to_spice refused a tie cell with one output used.** Yosys lists directions only for connected pins, so the HI pin of a conb_1 read as an open input. The directions now come from the cell modules in the same JSON file.
 
 ## Layout
 
