@@ -96,8 +96,8 @@ Command: `signoff sim bench/long_runs.toml edges droop codes -j 1` with the opti
 
 Figures in bold miss their limit (codes error 1 LSB at the typical corner and 2 LSB at the corners, model agreement 1 code, nodes at least -0.2 V). The droop holds the 146 uV budget at every crossing on the present front end.
 
-- At 1.62 V and 125 C (ff_hot_1v62, tt_125c_1v62) a node of the codes bench falls to -0.35 and -0.36 V, while the edges bench of sar_analog alone stays above -0.13 V there. The node and the conversion that takes it have not been found yet.
-- At ff_hot_1v62 the codes are off by 2.30 LSB after the fit and by 6 codes from the model. The cause is not found yet.
+- At 1.62 V and 125 C (ff_hot_1v62, tt_125c_1v62) YP and YN of the codes bench are at -0.35 and -0.36 V at the first r0, after a power-up reset that the RTL simulation starts from unknown sequence flip-flops (design notes, Open at the end of the crossings). With those flip-flops at 0 the lowest node is -0.197 V and -0.2015 V, from the kick through the INN source at a sampling edge.
+- At ff_hot_1v62 the codes are off by 2.30 LSB after the fit and by 6 codes from the model, because the plate drivers' output PMOS, held off by only 0.12 V, leaks about 1.1 uA a bank into the tracking plates. A high-Vt pull-up gave 0.46 LSB and 0 codes there, and was not kept (design notes).
 - At 1.98 V (ss_cold_1v98, ff_rhigh) the lowest node is -0.218 and -0.200 V, 18 and 0.4 mV past the limit.
 - device_max_v above 1.98 V at 1.98 V is the bootstrap stress that the design notes describe.
 

@@ -83,8 +83,13 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 
 ## Open at the end of the crossings
 
-- **Nodes below -0.2 V at 125 C and 1.62 V.** The codes bench at the crossings (Crossings, edges, droop and codes at every crossing) takes a node to -0.36 V and misses its codes at ff, 125 C, 1.62 V, while the edges bench of sar_analog alone stays above -0.13 V there. So the node is one that only a whole conversion reaches. Open.
-- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench on the schematic front end (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). The stress therefore comes at turn-on, not at turn-off as first read. At 1.98 V the plain inverters of the bootstrap also see 2.03 to 2.10 V from edge overshoot at turn-off. A separate strong hold device on the bottom plate during turn-on is the next attempt. Open.
+- **Top plates below ground after the power-up reset, 125 C and 1.62 V.** The lowest node of the codes bench at tt, 125 C, 1.62 V is YP, with YN, at the first r0 (-0.365 V). The sequence flip-flops of sar_ctrl have no defined power-up value, so in the RTL simulation the first two reset edges left track, top_rst and drive unknown. d_cosim's bridge gives VDD/2 for an unknown, which the buffers read as low at this corner, so top_reset never closed. At the third reset edge the MSB drivers took their plates from about 1.49 V to code 512 under the floating top plates, YP and YN fell to -0.60 V, and top_reset, its source below ground, had brought them back only to -0.365 V by r0. Flip-flops that power up with reset_twice high would do the same. With the sequence flip-flops starting at 0 (a scratch copy of the RTL, run by hand on the bench's own deck and not committed) the lowest node was -0.197 V at tt, 125 C, 1.62 V and -0.2015 V at ff, 125 C, 1.62 V, both on YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999, the kick through the INN source. The fix is a reset sequence with a defined start, for example one counted from the release of RST_N. It moves the first conversion of every converter bench and was not made. Open.
+- **Driver leakage into the tracking plates at 125 C and 1.62 V.** At ff, 125 C, 1.62 V the codes missed by 2.30 LSB after the fit and by 6 codes from the model. At the end of tracking the N bank sat 11.2 mV above the INN pin at INN = 0 and the P bank 2.9 mV above INP, because the standard-Vt 8/0.15 output PMOS of the plate drivers, held off by only VDD - VREF = 0.12 V, leaked about 1.1 uA a bank through the 10 kOhm resistors. The leak falls as the plate rises, so the error changes with the level and is not removed as gain. A high-Vt 10.5/0.15 pull-up (60 pA off at ff, 125 C, 1.62 V against 150 nA, and the same on-current at ss, -40 C) gave 0.46 LSB and 0 codes from the model there, and left the codes at tt and ss_cold as they were (0.31 LSB, 1 code, lowest node -0.183 and -0.177 V). It was not kept, because the edges bench at ss_cold then took YP to -0.211 V at INN = 0, INP = 0.75 V, against -0.108 V with the standard pull-up: the high-Vt device turns on later as its gate falls, so the bit 9 plate rises behind the falling plates at r3 (R16). Runs: `signoff sim signoff/giasplitsar.toml codes --corner ff_hot --at vdd=1.62`, `codes --corner tt`, `codes --corner ss_cold` and `edges --corner ss_cold`, on a copy of commit cc7eb74 with the high-Vt pull-up. The pull-up's enable leading the pull-down's by one more gate, or a wider device, is the next attempt. Open.
+- **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). Attempts, each on the edges bench at ff_hot (schematic front end, extracted array):
+  - A strong hold device on the bottom plate gated by the switch input, tried in a bench of the bootstrap alone. The input's overshoot at turn-off switched it on as the switch opened, so it was dropped.
+  - XMT 0.42/1, so the charge moves over about a nanosecond, with 10 fF on on_b and on_late: device_max_v 2.06 V, and XMB no longer over 1.98 V.
+  - The same with 30 fF on on_b, on_late and bottom_off: 2.09 V at ff_hot and 2.10 V at ss_cold, 1.98 V, with the gate 19 ns instead of 2 ns from its final boost after a cold start. The codes bench at tt then read -0.2018 V on YP against -0.184 V, past the node row, so neither change was kept.
+  What stays above 1.98 V comes from outside the bootstrap: the kit cells that drive rst and sample overshoot VDD by 0.03 to 0.09 V at turn-off, which the input inverter of every bootstrap and XMXR of top_reset see, and the INN pin dips to -0.11 V through its 2 kOhm source while on_late sits at VDD, which puts 2.09 to 2.10 V across XMK. Open.
 - **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold` (schematic front end, extracted array); the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
 - **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed). Three attempts were made:
   - A 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Most of its points sit in the few nanoseconds after r0, after the drivers let go and after r3, where many devices switch at once.
