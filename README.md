@@ -60,7 +60,7 @@ operating conditions.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` of `.ci/run` on a
-clean clone of commit 95cd646. The analog front end is simulated from its schematic (kit
+clean clone of commit c62465a. The analog front end is simulated from its schematic (kit
 transistors and MIM capacitors, with estimated wire loads outside the array), the CDAC array from
 its Magic extraction, and the logic as RTL in ngspice's d_cosim behind kit buffers, except in the
 supply bench, where it is the synthesised netlist of kit cells. The sign-off tool labels the
@@ -72,8 +72,8 @@ run 20 fixed mismatch seeds at each corner.
 | Error of eight DC codes (INN = 0 to 1.5 V) after offset and gain removal | 1 LSB (tt), 2 LSB | 0.31 LSB | 0.31 LSB | 0.46 LSB | codes, schematic front end, extracted array |
 | The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 2.93 LSB (missed) | 1.34 LSB | codes_1msps, the same |
 | Model codes against transistor codes | 1 LSB | 1 | 1 | 0 | codes, model against the same |
-| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.958 to 1.249 | 0.942 to 1.193 | 0.859 to 1.202 | dacstep, extracted array |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF) | 30 uA | 10.3 uA | | | supply, schematic, logic as kit transistors |
+| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.958 to 1.249 | 0.938 to 1.195 | 0.859 to 1.202 | dacstep, extracted array |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of codes near 423, 0 and 1023 | 30 uA | 10.8 uA | | | supply, schematic, logic as kit transistors |
 | Trim code against the best code, 20 seeds | 1 step | 0 | 0 | 0 | trimsearch, model from block simulations |
 | SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.1 dB | 59.6 dB | 58.2 dB | model, with .noise estimates |
 | Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.44 LSB | 0.48 LSB | model |
@@ -83,7 +83,7 @@ run 20 fixed mismatch seeds at each corner.
 | Highest node voltage above VDD (project row) | 0.2 V | -0.200 V | -0.036 V | -0.330 V | codes, the same |
 | Nodes with RST_N asserted in cycle 12 (project rows) | -0.2 V, VDD + 0.2 V | -0.146 V, VDD - 0.210 V | | | reset_conversion, the same |
 | Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, logic_reset (RTL in Icarus) |
-| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.77 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
+| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.74 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
 
 The array alone (signoff/cdac_array.toml, kind analog) has zero DRC errors, an LVS match and MSB
 steps within 0.15 LSB of 1 LSB at its best trim code on the extracted netlist. The codes pairs
@@ -92,9 +92,10 @@ at 1 MS/s is missed at ss_cold and gates nothing. The comparator and sampling no
 row are estimates from .noise (ngspice has no periodic noise analysis), and the SNDR tone of the
 model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end,
 extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at ff_hot against the model's
-60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses at
-ff, 125 C, 1.62 V and the lowest node misses at four crossings (Crossings, recorded runs). Open findings and parts not built yet are listed in
-`signoff/pending` and in `doc/design_review.rst`.
+60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses
+at ff, 125 C, 1.62 V and the lowest node misses at four crossings (Crossings, recorded runs).
+Open findings and parts not built yet are listed in `signoff/pending` and in
+`doc/design_review.rst`.
 
 ## Sign-off
 

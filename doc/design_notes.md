@@ -95,4 +95,5 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
   - A 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Most of its points sit in the few nanoseconds after r0, after the drivers let go and after r3, where many devices switch at once.
   - ngspice's KLU solver in place of Sparse (`klu` in the project's options). Two copies of the sampling-edge deck at tt, run side by side, took 75 s with KLU and 98 s without, and their top plates agreed within 1 uV. ngspice runs no .noise under KLU, so the comparator noise deck selects Sparse itself. The codes bench at tt still took 24 minutes (1434 s of ngspice, on a machine with five other runs).
   - The supply deck reads each conversion at meters after the decoupling, so one conversion a code is enough, and takes three codes (near mid-scale, 0 and 1023) where it used to average three conversions of one. It simulates 55.5 clock periods in place of 68.5 and took 1194 s against 1255 s at tt.
+  The clean-clone run of commit c62465a, with KLU, the new supply deck and the benches listed longest first, took 4837 s: 3331 s for the spec rows and 1478 s for the faults. Under eight runs at once a model seed took about 110 s and a trimsearch seed 60 to 75 s, so KLU saved no wall time in CI. The tool started reset_conversion 44 minutes in, whatever the order of the benches, and reran the 60 trimsearch seeds of the trim-bus fault on two workers. A cheaper trimsearch seed, or a sampling-edge deck shared by the model and trimsearch of one seed, is what is left.
   Open.
