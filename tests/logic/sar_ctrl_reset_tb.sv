@@ -137,6 +137,19 @@ module sar_ctrl_reset_tb;
     published_in_case = 1'b0;
   endtask
 
+  // A 20 ns RST_N pulse that spans no edge, in the given cycle of a conversion
+  task automatic pulse_in_cycle(input integer cycle, input integer after);
+    after_rise(InputDelay);
+    en = 1'b1;
+    edges(1);
+    en = 1'b0;
+    edges(cycle);
+    rst_n = 1'b0;
+    #(20.0) rst_n = 1'b1;
+    edges(after);
+    check_case($sformatf("pulse between edges, cycle %0d", cycle));
+  endtask
+
   // STIMULUS
   // rst_n starts unknown, so that its fall is an event.
   initial begin
@@ -172,28 +185,11 @@ module sar_ctrl_reset_tb;
     edges(5);
     check_case("release after one edge");
 
-    // An RST_N pulse between two edges in the middle of a conversion: the
-    // conversion stops and nothing is published.
-    after_rise(InputDelay);
-    en = 1'b1;
-    edges(1);
-    en = 1'b0;
-    edges(6);
-    rst_n = 1'b0;
-    #(20.0) rst_n = 1'b1;
-    edges(16);
-    check_case("pulse between edges, cycle 6");
-
-    // The same in cycle 12, after the last decision.
-    after_rise(InputDelay);
-    en = 1'b1;
-    edges(1);
-    en = 1'b0;
-    edges(12);
-    rst_n = 1'b0;
-    #(20.0) rst_n = 1'b1;
-    edges(6);
-    check_case("pulse between edges, cycle 12");
+    // An RST_N pulse between two edges in the middle of a conversion, and in
+    // cycle 12 after the last decision: the conversion stops and nothing is
+    // published.
+    pulse_in_cycle(6, 16);
+    pulse_in_cycle(12, 6);
 
     // The clock stops in tracking with RST_N low, and RST_N is released before
     // it runs again. Nothing moves without the clock, and the reset runs its
