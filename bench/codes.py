@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
 import model_path  # noqa: E402
-import trimsearch  # noqa: E402
 from model.converter import ideal_code, lsb_volts  # noqa: E402
 from model.fit import fit_offset_gain  # noqa: E402
 
@@ -99,7 +98,7 @@ def main():
     env = harness.environment()
     link_logic(env)
 
-    path = model_path.build(env, np.random.default_rng(trimsearch.seed(env)))
+    path = model_path.build(env, np.random.default_rng(model_path.seed(env)))
     values = harness.run(deck(env, path.trim, options.clock), "codes", env["dir"])
     vdd = float(env["vdd"])
     measured = decode(values, vdd)

@@ -89,7 +89,7 @@ noise v(op4,on4) vsig4 dec 20 10 100g
 
 * WINDOW AND GAIN
 save v(clk1) v(clk2) v(xdut1.a_p) v(xdut1.a_n) v(xdut2.a_p) v(xdut2.a_n) v(inp1) v(inn1) v(inp2) v(inn2) v(vdd)
-tran 5p 30n
+tran 20p 30n
 let vhalf = v(vdd)[0] / 2
 
 * BIAS CHECK

@@ -4,13 +4,10 @@ the tester's search finds on the model of the same corner, and the plate levels 
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.append(str(Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import model_path  # noqa: E402
 import stimulus  # noqa: E402
-import trimsearch  # noqa: E402
 
 INN = INP = 0.75
 TRACK, STEP = 150e-9, 75e-9      # STEP: the half cycle that a trial has to settle
@@ -51,7 +48,7 @@ def steps_lsb(values):
 
 def main():
     env = harness.environment()
-    trim = model_path.build(env, np.random.default_rng(trimsearch.seed(env))).trim
+    trim = model_path.tester_path(env).trim
     values = harness.run(deck(env, trim), "dacstep", env["dir"])
     steps = steps_lsb(values)
     figures = {"min_step_lsb": min(steps), "max_step_lsb": max(steps), "trim_code": trim,

@@ -27,8 +27,10 @@ def environment():
 
 
 def deck_head(env, title):
-    """Title, models, corner, leaf cells and the levels above them."""
-    return "\n".join([title, f'.include "{env["header"]}"', f'.include "{env["netlist"]}"',
+    """Title, models, corner, leaf cells and the levels above them. With env["nominal"] set, the
+    mismatch switch is turned off after the header, so the deck simulates the nominal devices."""
+    nominal = [".param MC_MM_SWITCH=0"] if env.get("nominal") else []
+    return "\n".join([title, f'.include "{env["header"]}"', *nominal, f'.include "{env["netlist"]}"',
                       f'.include "{ROOT}/circuit/sar_analog.spice"', f".param vref={env['vref']}", ""])
 
 

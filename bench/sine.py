@@ -13,7 +13,6 @@ import codes as converter_bench  # noqa: E402
 import harness  # noqa: E402
 import model_path  # noqa: E402
 import stimulus  # noqa: E402
-import trimsearch  # noqa: E402
 from model.converter import lsb_volts  # noqa: E402
 from model.dynamic import harmonics_dbc, sndr_db  # noqa: E402
 
@@ -109,7 +108,7 @@ def main():
     env = harness.environment()
     converter_bench.link_logic(env)
 
-    path = model_path.build(env, np.random.default_rng(trimsearch.seed(env)))
+    path = model_path.build(env, np.random.default_rng(model_path.seed(env)))
     values = harness.run(deck(env, path.trim, options.points, options.cycles, options.clock), "sine", env["dir"])
     measured = decode(values, options.points, float(env["vdd"]))
     samples = inputs(options.points, options.cycles, options.clock, env["vref"])

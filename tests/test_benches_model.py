@@ -161,16 +161,16 @@ def test_deck_holds_the_top_plates_open_before_the_first_reset(make):
 # NOISE AND SEED
 
 def test_seed():
-    assert trimsearch.seed(ENV) == 1
-    assert trimsearch.seed(ENV | {"seed": "7"}) == 7
+    assert model_path.seed(ENV) == 1
+    assert model_path.seed(ENV | {"seed": "7"}) == 7
     for bad in ("x", "-3", "1.5"):
         with pytest.raises(harness.BenchError, match="SIGNOFF_SEED"):
-            trimsearch.seed(ENV | {"seed": bad})
+            model_path.seed(ENV | {"seed": bad})
 
 
 def test_noise_deck_keeps_the_comparator_noise_method():
-    source = trimsearch.NOISE_DECK.read_text()
-    text = trimsearch.noise_deck(ENV, source)
+    source = model_path.NOISE_DECK.read_text()
+    text = model_path.noise_deck(ENV, source)
     assert text.splitlines()[0] == source.splitlines()[0]
     assert '.include "header.spice"' in text and '.include "cells.spice"' in text
     assert len(re.findall(r"(?mi)^\.end\s*$", text)) == 1
@@ -178,27 +178,27 @@ def test_noise_deck_keeps_the_comparator_noise_method():
     # nominal devices, after the header that may switch mismatch on
     assert text.index(".param MC_MM_SWITCH=0") > text.index('.include "header.spice"')
     with pytest.raises(harness.BenchError, match="title"):
-        trimsearch.noise_deck(ENV, "* no title\n.control\n.endc\n.end\n")
+        model_path.noise_deck(ENV, "* no title\n.control\n.endc\n.end\n")
     with pytest.raises(harness.BenchError, match="control"):
-        trimsearch.noise_deck(ENV, "title\nr1 a 0 1k\n.end\n")
+        model_path.noise_deck(ENV, "title\nr1 a 0 1k\n.end\n")
 
 
 def test_noise_figure():
-    assert trimsearch.noise_figure({"noise_uv_rms": 195.0, "noise_cm068_uv_rms": 187.0}) == pytest.approx(195e-6)
+    assert model_path.noise_figure({"noise_uv_rms": 195.0, "noise_cm068_uv_rms": 187.0}) == pytest.approx(195e-6)
     with pytest.raises(harness.BenchError, match="no noise_uv_rms"):
-        trimsearch.noise_figure({"noise_cm068_uv_rms": 187.0})
+        model_path.noise_figure({"noise_cm068_uv_rms": 187.0})
     for bad in (0.0, -20.0, 5e4):
         with pytest.raises(harness.BenchError, match="plausible"):
-            trimsearch.noise_figure({"noise_uv_rms": bad})
+            model_path.noise_figure({"noise_uv_rms": bad})
 
 
 def test_sampling_noise_known_answer():
     # sqrt(2 kT / 1.75 pF) at 300.15 K is 68.8 uV, and 79.2 uV at 125 C.
-    assert trimsearch.sampling_noise_v(27, 1.0) == pytest.approx(68.82e-6, rel=1e-3)
-    assert trimsearch.sampling_noise_v(125, 0.91) == pytest.approx(79.25e-6 / 0.91, rel=1e-3)
-    assert trimsearch.sampling_noise_v(-40, 1.0) < trimsearch.sampling_noise_v(27, 1.0)
+    assert model_path.sampling_noise_v(27, 1.0) == pytest.approx(68.82e-6, rel=1e-3)
+    assert model_path.sampling_noise_v(125, 0.91) == pytest.approx(79.25e-6 / 0.91, rel=1e-3)
+    assert model_path.sampling_noise_v(-40, 1.0) < model_path.sampling_noise_v(27, 1.0)
     with pytest.raises(ValueError):
-        trimsearch.sampling_noise_v(27, 0.0)
+        model_path.sampling_noise_v(27, 0.0)
 
 
 # TRIM SEARCH
@@ -206,7 +206,8 @@ def test_sampling_noise_known_answer():
 def test_search_lands_on_the_best_code():
     weights = weights_from_capacitors(nominal_capacitors())
     converter = Converter(weights)
-    found, count, noise_lsb = trimsearch.search(converter, 0.3e-3, 80e-6, np.random.default_rng(3), offset_v=2e-3)
+    convert = converter.convert_function(offset_v=2e-3, noise_v=0.3e-3, rng=np.random.default_rng(3), sample_noise_v=80e-6)
+    found, count, noise_lsb = model_path.search_with(converter, convert, 0.3e-3, 80e-6)
     assert noise_lsb == pytest.approx(math.hypot(0.3e-3 / converter.input_gain(8), 80e-6) / lsb_volts(1.5))
     assert 2 <= count <= 20
     assert found.code == best_trim_code(weights)
@@ -282,15 +283,15 @@ def test_midscale_offset_out_of_range_fails():
 
 def test_smallest_trim_step_takes_either_sign():
     weights = weights_from_capacitors(nominal_capacitors())
-    nominal = trimsearch.smallest_trim_step_lsb(weights)
+    nominal = model_path.smallest_trim_step_lsb(weights)
     assert 0.19 < nominal < 0.21
     reversed_bank = dataclasses.replace(nominal_capacitors(), trim=tuple(reversed(nominal_capacitors().trim)))
     # TRIM[0] on the 2-unit capacitor: steps of +2, -1, -2.5 and -3.25 units, the smallest 1 unit
-    step = trimsearch.smallest_trim_step_lsb(weights_from_capacitors(reversed_bank))
+    step = model_path.smallest_trim_step_lsb(weights_from_capacitors(reversed_bank))
     assert 0.7 < step < 1.0
     flat = dataclasses.replace(nominal_capacitors(), trim=(0.0, 0.0, 0.0, 0.0))
     with pytest.raises(harness.BenchError, match="neighbouring trim codes"):
-        trimsearch.smallest_trim_step_lsb(weights_from_capacitors(flat))
+        model_path.smallest_trim_step_lsb(weights_from_capacitors(flat))
 
 
 # OFFSET AT EACH INN
