@@ -6,12 +6,16 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim bench/long_runs.toml -j 2
 CROSSING_BENCHES := comparator switches dacstep droop edges codes
 
-.PHONY: all logic cdac mag plot typ corners dacstep supply model trimsearch droop switches edges comparator flow crossings sine test signoff layout datasheet clean
+.PHONY: all python logic cdac mag plot typ corners dacstep supply model trimsearch droop switches edges comparator flow crossings sine test signoff layout datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
 
 all: logic cdac mag
+
+# The benches and tests import numpy, matplotlib and pytest, which a new machine may lack.
+python:
+	@python3 -c "import numpy, matplotlib, pytest" 2>/dev/null || python3 -m pip install --quiet --disable-pip-version-check numpy matplotlib pytest
 
 logic:
 	bash flow/build_logic.sh
@@ -26,7 +30,7 @@ mag:
 	$(MAGIC) layout/cdac_array.tcl
 	test -s build/layout/cdac_array.mag
 
-layout: mag
+layout: mag python
 	signoff run signoff/cdac_array.toml
 	$(SIM) dacstep --corner tt
 
@@ -34,24 +38,24 @@ plot: mag
 	$(PYTHON_EXE) layout/plot_cdac_array.py
 
 # CONVERTER ON TRANSISTORS
-typ: logic
+typ: logic python
 	$(SIM) codes --corner tt
 
-corners: logic
+corners: logic python
 	$(SIM) codes --corner ss_cold
 	$(SIM) codes --corner ff_hot
 
-dacstep:
+dacstep: python
 	$(SIM) dacstep --corner tt
 
-supply: logic
+supply: logic python
 	$(SIM) supply --corner tt
 
 # MODEL, 20 MISMATCH SEEDS AT EVERY CORNER
-model:
+model: python
 	$(SIM) model
 
-trimsearch:
+trimsearch: python
 	$(SIM) trimsearch
 
 droop:
@@ -92,10 +96,10 @@ sine: logic
 	$(LONG) sine --corner ff_hot --out build/sine/ff_hot | tee build/sine/ff_hot.txt
 
 # TESTS AND SIGN-OFF
-test: logic
+test: logic python
 	python3 -m pytest -q
 
-signoff: logic
+signoff: logic python
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # NOT BUILT YET

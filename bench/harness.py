@@ -3,6 +3,7 @@
 import math
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -62,6 +63,9 @@ def figures(text, source="log"):
 
 
 def report(values):
-    """Print figures for the sign-off tool, one 'name = number' a line."""
+    """Print figures for the sign-off tool, one 'name = number' a line, and last the CPU seconds of
+    the bench and every simulation it ran."""
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
+    used = resource.getrusage(resource.RUSAGE_SELF).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    print(f"cpu_s = {used:.1f}")
