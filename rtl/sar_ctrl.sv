@@ -28,18 +28,17 @@ module sar_ctrl (
   logic       deciding_late;  // deciding, half a cycle later
   logic       reset_pending;  // RST_N low since the last rising edge
   logic       reset_taken;    // RST_N low at the last rising edge
-  logic       reset_once;     // at least one reset step run
-  logic       reset_twice;    // at least two
-  logic       reset_thrice;   // all three
+  logic       reset_running;  // a reset has started and top_reset is still closed
   logic       reset_request;  // RST_N low, or a pulse since the last edge
   logic       resetting;      // this edge runs a reset step
+  logic       closed;         // top_reset closed, sampling switches open, drivers on
 
   // RESET REQUEST
   // A pulse of RST_N that ends between two edges is kept in reset_pending,
   // and the next edge takes it as a reset. Its set is the only asynchronous
   // one besides the output register, and it reaches the phases and the code
-  // through their D inputs alone. Once a reset has started, its three steps
-  // run to the end whether RST_N is still low or not.
+  // through their D inputs alone. Once a reset has started, it runs until
+  // top_reset opens whether RST_N is still low or not.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       reset_pending <= 1'b1;
@@ -48,17 +47,27 @@ module sar_ctrl (
   end
 
   assign reset_request = !rst_n || (reset_pending && !reset_taken);
-  assign resetting     = reset_request || (reset_once && !reset_thrice);
+  assign resetting     = reset_request || reset_running;
+  assign closed        = top_rst && !track && drive;
 
   // NEXT STATE
-  // Reset is synchronous, so that no plate moves between clock edges. Its
-  // first two edges run a short tracking phase, which takes the plates from
-  // whatever code they held to the input under top_reset, and its third edge
-  // ends it as r3 does, with the first trial code. From then on the plates
-  // hold and both switches stay open, so the bootstraps charge.
+  // Reset is synchronous, so that no plate moves between clock edges. Each
+  // reset edge takes the first step that the phases and the code still need,
+  // so the sequence needs no counter and reaches the hold from any power-up
+  // state:
+  //   CLOSE  top_reset closes, sampling switches open, drivers on, code held
+  //   CLEAR  the code goes to the first trial code under the closed top_reset
+  //   HOLD   while the request lasts
+  //   OPEN   top_reset opens, and the plates hold with both switches open
+  // An if takes an unknown condition to its else branch, so each is ordered
+  // to make that the safer step (CLOSE, or top_reset kept closed).
   logic       busy_next;
   logic [3:0] cycle_next;
   logic       tracking_next;
+  logic       track_next;
+  logic       top_rst_next;
+  logic       drive_next;
+  logic       running_next;
   logic [9:0] trial;
   logic [9:0] dac_next;
 
@@ -66,7 +75,17 @@ module sar_ctrl (
     if (resetting) begin
       busy_next     = 1'b0;
       cycle_next    = 4'd0;
-      tracking_next = !reset_twice;
+      tracking_next = 1'b0;
+      track_next    = 1'b0;
+      drive_next    = 1'b1;
+      top_rst_next  = 1'b1;
+      running_next  = 1'b1;
+      if (closed && dac == FirstCode) begin
+        if (!reset_request) begin
+          top_rst_next = 1'b0;  // OPEN
+          running_next = 1'b0;
+        end                     // else HOLD
+      end                       // else CLOSE or CLEAR
     end else begin
       if (!busy || cycle == LastCycle) begin
         busy_next  = en;
@@ -76,6 +95,10 @@ module sar_ctrl (
         cycle_next = cycle + 4'd1;
       end
       tracking_next = busy_next && cycle_next < FirstTrial;
+      track_next    = tracking_next;
+      top_rst_next  = tracking_next;
+      drive_next    = !tracking_next;
+      running_next  = 1'b0;
     end
   end
 
@@ -86,17 +109,19 @@ module sar_ctrl (
   end
 
   always_comb begin
-    // The whole code holds for the first cycle of tracking, while top_reset
-    // takes X to ground, and the MSB bits hold to the end of tracking, while
-    // their drivers let go. The LSB plates return to VSS from r1. Outside a
-    // conversion and its tracking the code holds.
+    // In reset the code holds until top_reset is closed (CLOSE) and then takes
+    // the first trial code (CLEAR), which HOLD and OPEN find there already.
+    // It is set without a compare, so that an unknown code in a gate
+    // simulation does not stay unknown. In a conversion the whole code holds
+    // for the first cycle of tracking, while top_reset takes X to ground, and
+    // the MSB bits hold to the end of tracking, while their drivers let go.
+    // The LSB plates return to VSS from r1. Outside a conversion and its
+    // tracking the code holds.
     if (resetting) begin
-      if (!reset_once)
-        dac_next = dac;
-      else if (!reset_twice)
-        dac_next = dac & MsbMask;
-      else
+      if (closed)
         dac_next = FirstCode;
+      else
+        dac_next = dac;
     end else if (tracking_next && !track)
       dac_next = dac;
     else if (tracking_next)
@@ -111,24 +136,22 @@ module sar_ctrl (
 
   // SEQUENCER AND SAR REGISTER
   always_ff @(posedge clk) begin
-    reset_taken  <= !rst_n;
-    reset_once   <= resetting;
-    reset_twice  <= resetting && reset_once;
-    reset_thrice <= resetting && reset_twice;
-    busy         <= busy_next;
-    cycle        <= cycle_next;
-    finishing    <= busy_next && cycle_next == LastCycle;
-    deciding     <= busy_next && !tracking_next;
-    dac          <= dac_next;
+    reset_taken   <= !rst_n;
+    reset_running <= running_next;
+    busy          <= busy_next;
+    cycle         <= cycle_next;
+    finishing     <= busy_next && cycle_next == LastCycle;
+    deciding      <= busy_next && !tracking_next;
+    dac           <= dac_next;
   end
 
   // PHASE OUTPUTS
   // Each phase has its own flip-flop so that the analog block sees three
   // independent edges. The synthesis script keeps them from being merged.
   always_ff @(posedge clk) begin
-    track   <= tracking_next;
-    top_rst <= tracking_next;
-    drive   <= !tracking_next;
+    track   <= track_next;
+    top_rst <= top_rst_next;
+    drive   <= drive_next;
   end
 
   // COMPARATOR CLOCK

@@ -25,7 +25,7 @@ case $view in
     : "${PDK_ROOT:?PDK_ROOT must point at the kit}"
     models=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
     sources=("$models/primitives.v" "$models/sky130_fd_sc_hd.v" build/logic/sar_ctrl.v)
-    defines=(-DFUNCTIONAL "-DUNIT_DELAY=#1")
+    defines=(-DFUNCTIONAL "-DUNIT_DELAY=#1" -DGATE_VIEW)
     for file in "${sources[@]}"; do
       [[ -f $file ]] || { echo "run.sh: $file is missing" >&2; exit 2; }
     done

@@ -1,4 +1,4 @@
-// Reset test of sar_ctrl: unknown outputs after reset, and the reset cases.
+// Reset test of sar_ctrl: unknown outputs after reset, the reset cases and the start states.
 `timescale 1ns/1ps
 
 module sar_ctrl_reset_tb;
@@ -7,6 +7,8 @@ module sar_ctrl_reset_tb;
   localparam real Settle     = 70.0;  // check point after each clock edge
   localparam real Setup      = 5.0;   // EN and RST_N to the rising edge of CLK
   localparam real Hold       = 0.1;   // 0 ns, moved off the edge to avoid a race in the RTL
+
+  localparam logic [9:0] FirstCode = 10'b10_0000_0000;
 
   // DUT
   logic       clk = 1'b0, rst_n, en = 1'b0, comp = 1'b0;
@@ -55,7 +57,7 @@ module sar_ctrl_reset_tb;
   endtask
 
   // Reset is synchronous, so the phases and the code become known at the
-  // third clock edge in reset. Sampling starts when reset is first released.
+  // second clock edge in reset. Sampling starts when reset is first released.
   logic released = 1'b0;
 
   always @(posedge rst_n) released = 1'b1;
@@ -73,23 +75,61 @@ module sar_ctrl_reset_tb;
     end
   endtask
 
-  // The three phases must agree at every check point.
-  always @(clk) if (checking) #(Settle)
-    check(top_rst === track && drive === !track,
-          $sformatf("phases split: track %b, top_rst %b, drive %b", track, top_rst, drive));
+  // RESET REQUESTS
+  // An edge takes a reset if RST_N is low at it or fell since the last edge.
+  // edges_since_request is 0 after such an edge, and a reset sequence ends
+  // at the latest two edges after the last one (CLOSE, CLEAR, OPEN).
+  logic   fell_since_edge = 1'b0;
+  integer edges_since_request = 1000;
 
-  // top_reset may open only where the LSB plates were cleared under it at an
-  // earlier edge. Otherwise X floats while the LSB plates fall.
-  logic       top_rst_before;
-  logic [4:0] lsb_before;
+  always @(negedge rst_n) fell_since_edge = 1'b1;
+
+  always @(posedge clk) begin
+    if (rst_n !== 1'b1 || fell_since_edge)
+      edges_since_request = 0;
+    else if (edges_since_request < 1000)
+      edges_since_request++;
+    fell_since_edge = 1'b0;
+  end
+
+  // The three phases must agree at every check point. In a reset, and there
+  // only, top_reset may be closed with the sampling switches open and the
+  // drivers on.
+  always @(clk) if (checking) #(Settle)
+    check((top_rst === track && drive === !track)
+          || (edges_since_request <= 1 && top_rst === 1'b1 && track === 1'b0 && drive === 1'b1),
+          $sformatf("phases split: track %b, top_rst %b, drive %b, %0d edges after a reset request",
+                    track, top_rst, drive, edges_since_request));
+
+  // top_reset may open at the end of tracking only where the LSB plates were
+  // cleared under it at an earlier edge, and at the end of a reset only from
+  // the first trial code. Otherwise X floats while plates move. No reset edge
+  // may move the code while top_reset was open before it, nor switch a
+  // sampling switch or the drivers unless top_reset is closed after it.
+  logic       top_rst_before, track_before, drive_before;
+  logic [9:0] dac_before;
 
   always @(posedge clk) begin
     top_rst_before = top_rst;
-    lsb_before = dac[4:0];
+    track_before = track;
+    drive_before = drive;
+    dac_before = dac;
     #(Settle);
-    if (checking && top_rst_before === 1'b1 && top_rst === 1'b0)
-      check(lsb_before === 5'b0 && dac[4:0] === 5'b0,
-            $sformatf("top_reset opened as the LSB code went from %b to %b", lsb_before, dac[4:0]));
+    if (checking && top_rst_before === 1'b1 && top_rst === 1'b0) begin
+      if (track_before === 1'b1)
+        check(dac_before[4:0] === 5'b0 && dac[4:0] === 5'b0,
+              $sformatf("top_reset opened as the LSB code went from %b to %b", dac_before[4:0], dac[4:0]));
+      else
+        check(dac_before === FirstCode && dac === FirstCode,
+              $sformatf("top_reset opened in a reset as the code went from %b to %b", dac_before, dac));
+    end
+    if (checking && edges_since_request <= 2 && top_rst_before !== 1'b1)
+      check(dac === dac_before,
+            $sformatf("the code went from %b to %b at a reset edge with top_reset open", dac_before, dac));
+    if (checking && edges_since_request <= 2 && (track !== track_before || drive !== drive_before))
+      check(top_rst === 1'b1,
+            $sformatf("track %b to %b, drive %b to %b at a reset edge, and top_reset open after it",
+                      track_before, track, drive_before, drive));
   end
 
   // No code may be published between a reset and the next conversion.
@@ -97,10 +137,18 @@ module sar_ctrl_reset_tb;
 
   always @(posedge valid) if (checking) published_in_case = 1'b1;
 
+  // The idle hold: both switches open, the drivers on the first trial code.
   task automatic check_hold(input string where);
-    check(track === 1'b0 && top_rst === 1'b0 && drive === 1'b1 && dac === 10'b10_0000_0000,
-          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected the reset hold",
+    check(track === 1'b0 && top_rst === 1'b0 && drive === 1'b1 && dac === FirstCode,
+          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected the idle hold",
                     where, track, top_rst, drive, dac));
+  endtask
+
+  // A reset step with top_reset closed: sampling switches open, drivers on.
+  task automatic check_closed(input string where, input logic [9:0] code);
+    check(track === 1'b0 && top_rst === 1'b1 && drive === 1'b1 && dac === code,
+          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected top_reset closed on %b",
+                    where, track, top_rst, drive, dac, code));
   endtask
 
   task automatic check_case(input string where);
@@ -150,12 +198,136 @@ module sar_ctrl_reset_tb;
     check_case($sformatf("pulse between edges, cycle %0d", cycle));
   endtask
 
+  // START STATES
+  // The phase, sequence and code flip-flops have no defined power-up value.
+  // One copy of sar_ctrl starts in each combination of track, top_rst, drive,
+  // reset_running and reset_taken, with dac on the first trial code, on a
+  // code with LSB bits set, or on other MSB bits with the LSB bits clear.
+  // The state is forced at time 0 and released before the first edge, and
+  // RST_N is low over two edges and released half a cycle after the second.
+  // Each copy must keep top_reset closed while RST_N is low from the first
+  // edge, reach the idle hold at the third edge and keep it, move no code at
+  // an edge where top_reset was open, switch track or drive only where
+  // top_reset is closed after the edge, open top_reset only from the first
+  // trial code, keep track low, drive high and comp_clk low from the first
+  // edge, and publish nothing. The gate netlist has other flip-flop names and
+  // no state that a force can leave behind, so these cases run in the RTL
+  // view only.
+  localparam int StartEdges = 10;
+
+  function automatic logic [9:0] start_code(int i);
+    case (i)
+      0: return FirstCode;
+      1: return 10'b01_1001_0110;
+      default: return 10'b01_1010_0000;
+    endcase
+  endfunction
+
+`ifdef GATE_VIEW
+  localparam int StartStates = 0;
+  logic start_states_done = 1'b1;
+`else
+  localparam int StartStates = 32 * 3;
+  logic start_states_done = 1'b0;
+  logic [StartStates-1:0] start_state_failed = '0;
+  logic start_rst_n;
+
+  initial begin
+    #(1.0) start_rst_n = 1'b0;
+    @(posedge clk);
+    @(posedge clk);
+    #(HalfPeriod) start_rst_n = 1'b1;
+    repeat (StartEdges - 2) @(posedge clk);
+    #(Settle + 1.0) start_states_done = 1'b1;
+  end
+
+  for (genvar g = 0; g < StartStates; g++) begin : start_state
+    localparam logic [4:0] Bits = 5'(g % 32);
+    localparam logic [9:0] Code = start_code(g / 32);
+
+    logic       track, top_rst, drive, comp_clk, valid;
+    logic [9:0] dac, data;
+
+    sar_ctrl dut (
+        .clk, .rst_n(start_rst_n), .en(1'b0), .comp(1'b0),
+        .track, .top_rst, .drive, .comp_clk,
+        .dac, .data, .valid
+    );
+
+    initial begin
+      force dut.track = Bits[4];
+      force dut.top_rst = Bits[3];
+      force dut.drive = Bits[2];
+      force dut.reset_running = Bits[1];
+      force dut.reset_taken = Bits[0];
+      force dut.dac = Code;
+      #(10.0);
+      release dut.track;
+      release dut.top_rst;
+      release dut.drive;
+      release dut.reset_running;
+      release dut.reset_taken;
+      release dut.dac;
+    end
+
+    function automatic string name();
+      return $sformatf("start state track %b, top_rst %b, drive %b, reset_running %b, reset_taken %b, dac %b",
+                       Bits[4], Bits[3], Bits[2], Bits[1], Bits[0], Code);
+    endfunction
+
+    task automatic check_start(input logic ok, input string what);
+      if (ok !== 1'b1) begin
+        if (!start_state_failed[g])
+          $display("%t: %s: %s", $realtime, name(), what);
+        start_state_failed[g] = 1'b1;
+        failures++;
+      end
+    endtask
+
+    integer     edge_count = 0;
+    logic       top_rst_edge, track_edge, drive_edge;
+    logic [9:0] dac_edge;
+
+    always @(posedge clk) if (!start_states_done) begin
+      top_rst_edge = top_rst;
+      track_edge = track;
+      drive_edge = drive;
+      dac_edge = dac;
+      edge_count++;
+      #(Settle);
+      check_start(valid === 1'b0 && data === 10'd0,
+                  $sformatf("valid %b, data %b at edge %0d", valid, data, edge_count));
+      check_start(top_rst_edge === 1'b1 || dac === dac_edge,
+                  $sformatf("the code went from %b to %b at edge %0d with top_reset open",
+                            dac_edge, dac, edge_count));
+      check_start((track === track_edge && drive === drive_edge) || top_rst === 1'b1,
+                  $sformatf("track %b to %b, drive %b to %b at edge %0d, and top_reset open after it",
+                            track_edge, track, drive_edge, drive, edge_count));
+      if (top_rst_edge === 1'b1 && top_rst !== 1'b1)
+        check_start(dac_edge === FirstCode,
+                    $sformatf("top_reset opened at edge %0d from code %b", edge_count, dac_edge));
+      check_start(track === 1'b0 && drive === 1'b1 && comp_clk === 1'b0,
+                  $sformatf("track %b, drive %b, comp_clk %b at edge %0d, expected 0, 1, 0",
+                            track, drive, comp_clk, edge_count));
+      if (edge_count <= 2)
+        check_start(top_rst === 1'b1 && (edge_count == 1 || dac === FirstCode),
+                    $sformatf("top_rst %b, dac %b at edge %0d with RST_N low, expected top_reset closed%s",
+                              top_rst, dac, edge_count, edge_count == 1 ? "" : " on the first trial code"));
+      else
+        check_start(top_rst === 1'b0 && dac === FirstCode,
+                    $sformatf("top_rst %b, dac %b at edge %0d, expected the idle hold",
+                              top_rst, dac, edge_count));
+    end
+  end
+`endif
+
   // STIMULUS
   // rst_n starts unknown, so that its fall is an event.
   initial begin
     #(1.0) rst_n = 1'b0;
     #(5 * 2 * HalfPeriod + 42.0) rst_n = 1'b1;
     #(1.0) sample();
+    checking = 1'b1;
 
     // Idle after reset, then three conversions and idle again.
     #(2 * 2 * HalfPeriod) en = 1'b1;
@@ -163,27 +335,74 @@ module sar_ctrl_reset_tb;
     #(20 * 2 * HalfPeriod);
 
     // Reset again in the middle of a conversion, for two edges, so that the
-    // next conversion starts from the tracking that reset began.
+    // next conversion starts from the idle hold that the reset ends in.
     en = 1'b1;
     #(7 * 2 * HalfPeriod + 9.0) rst_n = 1'b0;
     #(2 * 2 * HalfPeriod) rst_n = 1'b1;
     #(15 * 2 * HalfPeriod);
 
-    // Reset again during a conversion, held beyond its tracking.
+    // Reset again during a conversion, held for six edges.
     #(10 * 2 * HalfPeriod) rst_n = 1'b0;
     #(6 * 2 * HalfPeriod) rst_n = 1'b1;
     en = 1'b0;
     #(15 * 2 * HalfPeriod);
-    checking = 1'b1;
 
     // RST_N released after one edge with EN low: the reset still runs its
-    // three edges.
+    // three steps, CLOSE with the code held, CLEAR and OPEN.
     convert_once();
     rst_n = 1'b0;
     edges(1);
+    check_closed("release after one edge, first edge", 10'd601);
     rst_n = 1'b1;
-    edges(5);
+    edges(1);
+    check_closed("release after one edge, second edge", FirstCode);
+    edges(1);
+    check_hold("release after one edge, third edge");
+    edges(3);
     check_case("release after one edge");
+
+    // RST_N low over two edges and released half a cycle after the second,
+    // with EN high: CLOSE, CLEAR and OPEN, and the first r0 at the fourth edge.
+    convert_once();
+    after_rise(HalfPeriod);
+    rst_n = 1'b0;
+    en = 1'b1;
+    edges(1);
+    check_closed("two edges with EN high, first edge", 10'd601);
+    edges(1);
+    check_closed("two edges with EN high, second edge", FirstCode);
+    #(HalfPeriod - InputDelay) rst_n = 1'b1;
+    edges(1);
+    check_hold("two edges with EN high, third edge");
+    edges(1);
+    en = 1'b0;
+    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0 && dac === FirstCode,
+          $sformatf("two edges with EN high, fourth edge: track %b, top_rst %b, drive %b, dac %b, expected r0",
+                    track, top_rst, drive, dac));
+    edges(16);
+    check(data === 10'd600, $sformatf("two edges with EN high: the first conversion gave %0d", data));
+    published_in_case = 1'b0;
+    edges(1);
+
+    // An RST_N pulse between two edges after a conversion, which left code
+    // 601: CLOSE, CLEAR and OPEN. A second pulse finds the first trial code
+    // already, so CLOSE is followed by OPEN at once.
+    after_rise(InputDelay);
+    rst_n = 1'b0;
+    #(20.0) rst_n = 1'b1;
+    edges(1);
+    check_closed("pulse after a conversion, first edge", 10'd601);
+    edges(1);
+    check_closed("pulse after a conversion, second edge", FirstCode);
+    edges(1);
+    check_case("pulse after a conversion");
+    after_rise(InputDelay);
+    rst_n = 1'b0;
+    #(20.0) rst_n = 1'b1;
+    edges(1);
+    check_closed("pulse in the idle hold of a reset, first edge", FirstCode);
+    edges(1);
+    check_case("pulse in the idle hold of a reset");
 
     // An RST_N pulse between two edges in the middle of a conversion, and in
     // cycle 12 after the last decision: the conversion stops and nothing is
@@ -191,9 +410,9 @@ module sar_ctrl_reset_tb;
     pulse_in_cycle(6, 16);
     pulse_in_cycle(12, 6);
 
-    // The clock stops in tracking with RST_N low, and RST_N is released before
-    // it runs again. Nothing moves without the clock, and the reset runs its
-    // three edges once the clock is back.
+    // RST_N falls in tracking, the clock stops after the CLOSE edge, and RST_N
+    // is released before the clock runs again. Nothing moves without the
+    // clock, and the reset runs CLEAR and OPEN once the clock is back.
     convert_once();
     after_rise(InputDelay);
     en = 1'b1;
@@ -203,26 +422,36 @@ module sar_ctrl_reset_tb;
     edges(1);
     clock_running = 1'b0;
     #(3 * HalfPeriod);
-    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0,
-          "the phases moved with the clock stopped in reset");
+    check_closed("the clock stopped in reset", 10'd601);
     #(5 * 2 * HalfPeriod) rst_n = 1'b1;
     #(2 * HalfPeriod);
-    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0,
-          "the phases moved on the release with the clock stopped");
+    check_closed("the release with the clock stopped", 10'd601);
     clock_running = 1'b1;
     edges(5);
     check_case("clock stopped in reset");
 
-    // The clock stops in the reset hold: both switches stay open.
+    // The clock stops in the reset hold, with RST_N low: top_reset stays
+    // closed and the drivers stay on the first trial code. RST_N is released
+    // before the clock runs again, and the next edge opens top_reset.
     rst_n = 1'b0;
     edges(4);
     clock_running = 1'b0;
     #(20 * 2 * HalfPeriod);
-    check_hold("clock stopped in the hold");
+    check_closed("clock stopped in the reset hold", FirstCode);
     rst_n = 1'b1;
     #(2 * HalfPeriod) clock_running = 1'b1;
+    edges(1);
+    check_hold("first edge after the restart");
+    edges(2);
+    check_case("clock restarted after the reset hold");
+
+    // The clock stops in the idle hold: both switches stay open.
+    clock_running = 1'b0;
+    #(20 * 2 * HalfPeriod);
+    check_hold("clock stopped in the idle hold");
+    #(2 * HalfPeriod) clock_running = 1'b1;
     edges(3);
-    check_case("clock restarted after the hold");
+    check_case("clock restarted after the idle hold");
 
     // EN and RST_N at the ends of their window around the rising edge.
     after_rise(EarlyChange);
@@ -238,9 +467,15 @@ module sar_ctrl_reset_tb;
     check_case("inputs at the ends of their window");
     checking = 1'b0;
 
+    wait (start_states_done);
     $display("samples = %0d", samples);
     for (int i = 0; i < Outputs; i++)
       if (seen_unknown[i]) $display("unknown: %s", output_name(i));
+`ifdef GATE_VIEW
+    $display("start-state cases: not run in the gates view, they force RTL flip-flops (RTL view only)");
+`else
+    $display("start_state_cases = %0d, failing = %0d", StartStates, $countones(start_state_failed));
+`endif
     $display("unknown_outputs = %0d", $countones(seen_unknown));
     $display("failures = %0d", failures);
     $finish;

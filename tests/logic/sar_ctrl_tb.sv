@@ -43,7 +43,8 @@ module sar_ctrl_tb;
   // Edges are counted from r3 of one conversion to r3 of the next, so extra
   // events, zero-delay glitches included, show up in the count.
   integer comp_clk_rises = 0, track_edges = 0, top_rst_edges = 0, drive_edges = 0;
-  integer expected_rises = 0, expected_edges = 0;
+  integer expected_rises = 0, expected_track_edges = 0, expected_top_rst_edges = 0;
+  integer expected_drive_edges = 0;
 
   always @(posedge comp_clk) comp_clk_rises++;
   always @(track) track_edges++;
@@ -53,9 +54,10 @@ module sar_ctrl_tb;
   task automatic check_edges();
     check(comp_clk_rises == expected_rises,
           $sformatf("%0d comparator clocks, expected %0d", comp_clk_rises, expected_rises));
-    check(track_edges == expected_edges && top_rst_edges == expected_edges && drive_edges == expected_edges,
-          $sformatf("phase edges %0d %0d %0d, expected %0d", track_edges, top_rst_edges, drive_edges,
-                    expected_edges));
+    check(track_edges == expected_track_edges && top_rst_edges == expected_top_rst_edges
+          && drive_edges == expected_drive_edges,
+          $sformatf("phase edges %0d %0d %0d, expected %0d %0d %0d", track_edges, top_rst_edges, drive_edges,
+                    expected_track_edges, expected_top_rst_edges, expected_drive_edges));
   endtask
 
   task automatic clear_edges();
@@ -64,24 +66,31 @@ module sar_ctrl_tb;
     top_rst_edges = 0;
     drive_edges = 0;
     expected_rises = 0;
-    expected_edges = 0;
+    expected_track_edges = 0;
+    expected_top_rst_edges = 0;
+    expected_drive_edges = 0;
   endtask
 
   // REFERENCE SEQUENCE
-  // Outside a conversion the plates hold ref_held. Reset tracks for two
-  // edges and then holds the first trial code.
+  // Outside a conversion the plates hold ref_held. Each reset edge closes
+  // top_reset with the code held, or else clears the code to the first trial
+  // code, or else holds while RST_N is low, or else opens top_reset. The
+  // reference starts with top_reset open and an unknown code, as the RTL's
+  // unknown start takes it.
   localparam logic [9:0] FirstCode = 10'b10_0000_0000;
 
   logic   ref_busy = 1'b0;
   integer ref_cycle = 0;
   integer ref_code = 0;
-  logic   ref_tracking = 1'b0;
+  logic   ref_track = 1'b0;
+  logic   ref_top_rst = 1'b0;
+  logic   ref_drive = 1'b1;
+  logic   ref_running = 1'b0;
   logic   ref_known = 1'b0;
-  integer ref_reset_edges = 0;
   logic   ref_valid = 1'b0;
   logic [9:0] ref_data = '0;
   logic [4:0] ref_msb = '0;
-  logic [9:0] ref_held = '0;
+  logic [9:0] ref_held = 'x;
   integer published = 0;
   integer conversions = 0;
 
@@ -100,25 +109,30 @@ module sar_ctrl_tb;
 
   // Step the reference at a rising edge, with en and rst_n as the DUT samples them.
   task automatic reference_edge();
-    logic was_tracking;
-    was_tracking = ref_tracking;
+    logic was_track, was_top_rst, was_drive;
+    was_track = ref_track;
+    was_top_rst = ref_top_rst;
+    was_drive = ref_drive;
 
-    if (!rst_n) begin
+    if (!rst_n || ref_running) begin
       if (ref_busy)
         ref_held = expected_dac(ref_cycle, ref_code);
       ref_busy = 1'b0;
       ref_cycle = 0;
       ref_valid = 1'b0;
-      ref_reset_edges++;
-      ref_tracking = ref_reset_edges < 3;
-      if (ref_reset_edges == 2)
-        ref_held = {ref_held[9:5], 5'b0};
-      if (ref_reset_edges >= 3) begin
+      ref_running = 1'b1;
+      if (!(ref_top_rst && !ref_track && ref_drive)) begin
+        ref_top_rst = 1'b1;
+      end else if (ref_held !== FirstCode) begin
         ref_held = FirstCode;
         ref_known = 1'b1;
+      end else if (rst_n) begin
+        ref_top_rst = 1'b0;
+        ref_running = 1'b0;
       end
+      ref_track = 1'b0;
+      ref_drive = 1'b1;
     end else begin
-      ref_reset_edges = 0;
       ref_valid = ref_busy && ref_cycle == 12;
       if (ref_valid) begin
         ref_data = 10'(ref_code);
@@ -140,11 +154,17 @@ module sar_ctrl_tb;
           clear_edges();
         end
       end
-      ref_tracking = ref_busy && ref_cycle < 3;
+      ref_track = ref_busy && ref_cycle < 3;
+      ref_top_rst = ref_track;
+      ref_drive = !ref_track;
     end
 
-    if (ref_tracking != was_tracking)
-      expected_edges++;
+    if (ref_track != was_track)
+      expected_track_edges++;
+    if (ref_top_rst != was_top_rst)
+      expected_top_rst_edges++;
+    if (ref_drive != was_drive)
+      expected_drive_edges++;
     if (ref_busy && ref_cycle >= 3)
       expected_rises++;
   endtask
@@ -154,9 +174,9 @@ module sar_ctrl_tb;
     check(data === ref_data, $sformatf("data %0d, expected %0d", data, ref_data));
     if (!ref_known)
       return;
-    check(track === ref_tracking, $sformatf("track %b in cycle %0d", track, ref_cycle));
-    check(top_rst === ref_tracking, $sformatf("top_rst %b in cycle %0d", top_rst, ref_cycle));
-    check(drive === !ref_tracking, $sformatf("drive %b in cycle %0d", drive, ref_cycle));
+    check(track === ref_track, $sformatf("track %b in cycle %0d", track, ref_cycle));
+    check(top_rst === ref_top_rst, $sformatf("top_rst %b in cycle %0d", top_rst, ref_cycle));
+    check(drive === ref_drive, $sformatf("drive %b in cycle %0d", drive, ref_cycle));
     check(comp_clk === (second_half && ref_busy && ref_cycle >= 3),
           $sformatf("comp_clk %b in half %0d of cycle %0d", comp_clk, second_half, ref_cycle));
     check(dac === expected_dac(ref_cycle, ref_code),
@@ -200,14 +220,16 @@ module sar_ctrl_tb;
 
     $timeformat(-9, 1, " ns", 12);
 
-    // Reset with en high: the first frame must convert the first code.
-    // rst_n starts unknown, so that its fall is an event. The phases and
-    // the code are unknown until the third edge in reset.
+    // Reset with en high, RST_N low over the two edges that power-up needs:
+    // CLOSE, CLEAR, OPEN at the third edge and r0 at the fourth, and the
+    // first frame must convert the first code. rst_n starts unknown, so that
+    // its fall is an event. The code is unknown until the second edge in reset.
     en = 1'b1;
     #(1.0) rst_n = 1'b0;
     #(HalfPeriod * 2 - 1.0);
-    ticks(3);
+    ticks(2);
     rst_n = 1'b1;
+    tick();
     clear_edges();
     check(valid === 0 && data === 0, "outputs after reset");
     ticks(13 * 34);
@@ -241,9 +263,10 @@ module sar_ctrl_tb;
     ticks(13 * 2 - 7);
     expected_published += 2;
 
-    // Reset in the middle of a conversion: no publication.
+    // Reset in the middle of a conversion, released after one edge: the
+    // reset still runs to its end, and nothing is published.
     ticks(6);
-    reset_pulse(3);
+    reset_pulse(1);
     check(valid === 0, "valid after a reset mid-conversion");
     en = 1'b0;
     ticks(20);
