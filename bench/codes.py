@@ -53,7 +53,7 @@ def deck(env, trim, clock_hz):
     inn = [(0, START[0])] + [(frames[index] + 2e-9, level) for index, level in enumerate(inn_levels)]
     lines = [harness.deck_head(env, "eight DC conversions of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
-             *stimulus.converter(vdd, vref, clock_hz, inp, inn, [(0, 1), (5e-9, 0), ((RESET_CYCLES - 0.5) * period, 1)], trim),
+             *stimulus.converter(vdd, vref, clock_hz, inp, inn, stimulus.power_up_reset(clock_hz, RESET_CYCLES), trim),
              # The run ends between clock edges: an end that falls on an edge can stop ngspice.
              f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
     for index in range(len(PAIRS)):
@@ -94,25 +94,32 @@ def link_logic(env):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--clock", type=float, default=6.5e6, help="clock frequency in Hz")
+    parser.add_argument("--tester-trim", action="store_true",
+                        help="take the trim code from the tester's search alone and compare with no model")
     options = parser.parse_args()
     env = harness.environment()
     link_logic(env)
 
-    path = model_path.build(env, np.random.default_rng(model_path.seed(env)))
+    if options.tester_trim:
+        path = model_path.tester_path(env)
+    else:
+        path = model_path.build(env, np.random.default_rng(model_path.seed(env)))
     values = harness.run(deck(env, path.trim, options.clock), "codes", env["dir"])
     vdd = float(env["vdd"])
     measured = decode(values, vdd)
 
     inp, inn = inputs(env["vref"])
     fit = error_fit(measured, inp, inn, env["vref"])
-    model = path.codes(inp, inn)
     low, over = node_extremes(values, vdd)
-    figures = {"max_error_lsb": fit.max_error_lsb, "model_error_lsb": float(np.max(np.abs(model - measured))),
-               "node_low_v": low, "node_over_vdd_v": over, "offset_lsb": fit.offset, "gain": fit.gain}
+    figures = {"max_error_lsb": fit.max_error_lsb, "node_low_v": low, "node_over_vdd_v": over,
+               "offset_lsb": fit.offset, "gain": fit.gain}
+    if not options.tester_trim:
+        model = path.codes(inp, inn)
+        figures["model_error_lsb"] = float(np.max(np.abs(model - measured)))
+        figures |= {f"model_code_{index}": code for index, code in enumerate(model)}
     figures |= path.figures()
     figures |= {f"{edge}_{node}_v": values[f"{edge}_{node}"] for node in NODES for edge in ("low", "high")}
     figures |= {f"code_{index}": code for index, code in enumerate(measured)}
-    figures |= {f"model_code_{index}": code for index, code in enumerate(model)}
     figures |= {f"error_{index}_lsb": error for index, error in enumerate(fit.residuals)}
     harness.report(figures)
 

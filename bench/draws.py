@@ -77,9 +77,9 @@ def model_figures(env, blocks, noise_v, thresholds_at=LEVELS, front=True):
 
 
 def tester_figures(env, blocks, noise_v):
-    """The trimsearch bench as it now runs: threshold and droop at the tester's INN, no sampling edge."""
+    """The trimsearch bench as it now runs: no offset, and the droop at the tester's INN."""
     converter = Converter(blocks["weights"])
-    path = model_path.assemble(converter, {TESTER: blocks["threshold"][TESTER]}, {}, noise_v, float(env["temp"]))
+    path = model_path.assemble(converter, {}, {}, noise_v, float(env["temp"]))
     rng = np.random.default_rng(model_path.seed(env))
     path.search(rng)
     path.droop_by_inn = {TESTER: blocks["droop"][TESTER]}

@@ -212,10 +212,9 @@ def build(env, rng, levels=front_offset.LEVELS, sampling_edge=True, droop_levels
 
 def tester_path(env):
     """The model as the tester's search needs it. The search centres its windows on its own measured
-    offset and the mean code width does not depend on offset, so the sampling edge is left out, and
-    the tester holds INN at mid-range, so the threshold and the droop are taken there alone."""
-    tester = (TESTER_INN,)
-    return build(env, np.random.default_rng(seed(env)), tester, sampling_edge=False, droop_levels=tester)
+    offset and the mean code width does not depend on offset, so the path has no offset, and the
+    tester holds INN at mid-range, so the droop is taken there alone."""
+    return build(env, np.random.default_rng(seed(env)), (), sampling_edge=False, droop_levels=(TESTER_INN,))
 
 
 def main():

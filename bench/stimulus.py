@@ -51,6 +51,12 @@ def analog_block(vdd, track, drive, dac, trim):
                     + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", ""]
 
 
+def power_up_reset(clock_hz, reset_cycles):
+    """RST_N events: low from 5 ns across two rising edges of CLK, high again in the high phase after
+    the second, so that the first conversion starts (r0) at (reset_cycles + 0.25) periods."""
+    return [(0, 1), (5e-9, 0), ((reset_cycles - 1.5) / clock_hz, 1)]
+
+
 def converter(vdd, vref, clock_hz, inp, inn, rst_n, trim):
     """giasplitsar as Xdut with its supplies, INP and INN through their source impedance, the clock,
     RST_N, EN high, a static trim code and 10 fF on every output. inp and inn are source lines or

@@ -18,14 +18,15 @@ Vreference_meter vref vref_bus 0
 
 * INPUTS
 * Conversion n starts at r0 = (3.25 + 13 n) periods. The first one settles the bootstraps, and
-* the next three take a code near mid-scale and both end codes, whose reference charge differs.
-Vinp_source inp_source 0 PWL(0 0.62 {29.25*period+2n} 0.62 {29.25*period+3n} 0 {42.25*period+2n} 0 {42.25*period+3n} 1.5)
+* the next three take a code near mid-scale at INN = 1.5 V, code 0 at INN = 0.75 V and code
+* 1023 at INN = 0, whose reference charge differs.
+Vinp_source inp_source 0 PWL(0 1.38 {29.25*period+2n} 1.38 {29.25*period+3n} 0 {42.25*period+2n} 0 {42.25*period+3n} 0.75)
 Rinp_source inp_source inp 1k
-Vinn_source inn_source 0 0.75
-Rinn_source inn_source inn 1k
+Vinn_source inn_source 0 PWL(0 1.5 {29.25*period+2n} 1.5 {29.25*period+3n} 0.75 {42.25*period+2n} 0.75 {42.25*period+3n} 0)
+Rinn_source inn_source inn 2k
 Vclk_source clk_source 0 PULSE(0 {vdd} {0.25*period} 1n 1n {period/2-1n} {period})
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
-Vrst_source rst_source 0 PWL(0 {vdd} 5n {vdd} 6n 0 {2.5*period} 0 {2.5*period+1n} {vdd})
+Vrst_source rst_source 0 PWL(0 {vdd} 5n {vdd} 6n 0 {1.5*period} 0 {1.5*period+1n} {vdd})
 Xrst_buffer rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Ven_source en_source 0 {vdd}
 Xen_buffer en_source 0 0 vdd vdd en sky130_fd_sc_hd__buf_2

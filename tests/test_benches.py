@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -43,6 +44,24 @@ def test_pwl_holds_each_level_until_the_next_step():
 
 def test_pwl_skips_a_step_to_the_same_level():
     assert stimulus.pwl([(0, 1), (5e-9, 1), (10e-9, 0)]) == "0 1 1e-08 1 1.1e-08 0"
+
+
+@pytest.mark.parametrize("clock_hz", [6.5e6, 13e6])
+def test_power_up_reset_spans_two_rising_edges(clock_hz):
+    period = 1 / clock_hz
+    (_, high), (fall, low), (rise, released) = stimulus.power_up_reset(clock_hz, codes.RESET_CYCLES)
+    assert (high, low, released) == (1, 0, 1) and fall == pytest.approx(5e-9)
+    edges = (np.arange(10) + 0.25) * period
+    inside = edges[(edges > fall) & (edges < rise)]
+    assert len(inside) == 2
+    # Released in the high phase after the second edge; the third takes the reset hold and the fourth is r0.
+    assert rise - inside[-1] == pytest.approx(0.25 * period)
+    assert edges[3] == pytest.approx((codes.RESET_CYCLES + 0.25) * period)
+
+
+def test_supply_deck_releases_reset_after_two_edges():
+    deck = (Path(__file__).resolve().parents[1] / "bench/supply.sp").read_text()
+    assert re.search(r"(?m)^Vrst_source .*PWL\(0 \{vdd\} 5n \{vdd\} 6n 0 \{1\.5\*period\} 0 \{1\.5\*period\+1n\} \{vdd\}\)$", deck)
 
 
 # DAC STEPS
@@ -111,7 +130,6 @@ ENV = {"corner": "tt", "vdd": "1.8", "temp": "27", "dir": "/tmp", "header": "hea
 
 
 def measured_names(deck):
-    import re
     return set(re.findall(r"(?m)^\.meas tran (\w+) ", deck))
 
 

@@ -213,6 +213,19 @@ def test_search_lands_on_the_best_code():
     assert found.code == best_trim_code(weights)
 
 
+@pytest.mark.parametrize("offset_lsb", [-15.0, -4.5, 0.0, 3.25, 15.0])
+def test_search_does_not_depend_on_offset(offset_lsb):
+    # The windows are centred on the measured offset, so the tester's path carries none.
+    weights = weights_from_capacitors(nominal_capacitors())
+    converter = Converter(weights)
+    offset_v = offset_lsb * lsb_volts(1.5) * converter.input_gain(8)
+    codes = []
+    for offset in (0.0, offset_v):
+        convert = converter.convert_function(offset_v=offset, noise_v=0.3e-3, rng=np.random.default_rng(5), sample_noise_v=80e-6)
+        codes.append(model_path.search_with(converter, convert, 0.3e-3, 80e-6)[0].code)
+    assert codes[0] == codes[1] == best_trim_code(weights)
+
+
 @pytest.mark.parametrize("chosen, steps", [(6, 2), (10, 2), (8, 0)])
 def test_code_figures_in_both_directions(chosen, steps):
     weights = weights_from_capacitors(nominal_capacitors())
