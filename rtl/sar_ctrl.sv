@@ -28,17 +28,20 @@ module sar_ctrl (
   logic       deciding_late;  // deciding, half a cycle later
   logic       reset_pending;  // RST_N low since the last rising edge
   logic       reset_taken;    // RST_N low at the last rising edge
-  logic       reset_running;  // a reset has started and top_reset is still closed
+  logic       reset_running;  // a reset has started and not reached its hold
   logic       reset_request;  // RST_N low, or a pulse since the last edge
   logic       resetting;      // this edge runs a reset step
-  logic       closed;         // top_reset closed, sampling switches open, drivers on
+  logic       tracking;       // top_reset and the sampling switches closed, drivers off
+  logic       holding;        // both switches open, drivers on the first trial code
+  (* keep *)
+  logic       sampling;       // this reset edge samples, or keeps the hold
 
   // RESET REQUEST
   // A pulse of RST_N that ends between two edges is kept in reset_pending,
   // and the next edge takes it as a reset. Its set is the only asynchronous
   // one besides the output register, and it reaches the phases and the code
   // through their D inputs alone. Once a reset has started, it runs until
-  // top_reset opens whether RST_N is still low or not.
+  // the hold whether RST_N is still low or not.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       reset_pending <= 1'b1;
@@ -48,19 +51,29 @@ module sar_ctrl (
 
   assign reset_request = !rst_n || (reset_pending && !reset_taken);
   assign resetting     = reset_request || reset_running;
-  assign closed        = top_rst && !track && drive;
+  assign tracking      = top_rst && track && !drive;
+  assign holding       = !top_rst && !track && drive && dac == FirstCode;
+
+  // The request gates the decision in a cell of its own, so that at the first
+  // edge of a power-up reset the gate netlist sees it alone and the phases
+  // become known.
+  assign sampling      = !reset_request && (holding || (tracking && dac == FirstCode));
 
   // NEXT STATE
   // Reset is synchronous, so that no plate moves between clock edges. Each
-  // reset edge takes the first step that the phases and the code still need,
-  // so the sequence needs no counter and reaches the hold from any power-up
+  // reset edge takes the step that the phases and the code still need, so
+  // the sequence needs no counter and reaches the hold from any power-up
   // state:
-  //   CLOSE  top_reset closes, sampling switches open, drivers on, code held
-  //   CLEAR  the code goes to the first trial code under the closed top_reset
-  //   HOLD   while the request lasts
-  //   OPEN   top_reset opens, and the plates hold with both switches open
-  // An if takes an unknown condition to its else branch, so each is ordered
-  // to make that the safer step (CLOSE, or top_reset kept closed).
+  //   TRACK   as at r0: top_reset closes while the drivers hold the code, and
+  //           the drivers then let go and the sampling switches close
+  //   CLEAR   as at r1: the code goes to the first trial code, which moves
+  //           only the LSB plates, under top_reset
+  //   SAMPLE  as at r3, once the request is over: both switches open and the
+  //           drivers take the first trial code, which is the hold
+  // The plates track while the request lasts, so the phases at its first edge
+  // follow from RST_N alone and are known in a gate simulation too. Every
+  // step moves the plates as a conversion does: a code step under a closed
+  // top_reset took YP to -0.49 V through the INN source.
   logic       busy_next;
   logic [3:0] cycle_next;
   logic       tracking_next;
@@ -75,17 +88,15 @@ module sar_ctrl (
     if (resetting) begin
       busy_next     = 1'b0;
       cycle_next    = 4'd0;
-      tracking_next = 1'b0;
-      track_next    = 1'b0;
-      drive_next    = 1'b1;
-      top_rst_next  = 1'b1;
+      tracking_next = 1'b1;     // TRACK or CLEAR
       running_next  = 1'b1;
-      if (closed && dac == FirstCode) begin
-        if (!reset_request) begin
-          top_rst_next = 1'b0;  // OPEN
-          running_next = 1'b0;
-        end                     // else HOLD
-      end                       // else CLOSE or CLEAR
+      if (sampling) begin
+        tracking_next = 1'b0;   // SAMPLE, or the hold kept
+        running_next  = 1'b0;
+      end
+      track_next    = tracking_next;
+      top_rst_next  = tracking_next;
+      drive_next    = !tracking_next;
     end else begin
       if (!busy || cycle == LastCycle) begin
         busy_next  = en;
@@ -109,16 +120,16 @@ module sar_ctrl (
   end
 
   always_comb begin
-    // In reset the code holds until top_reset is closed (CLOSE) and then takes
-    // the first trial code (CLEAR), which HOLD and OPEN find there already.
-    // It is set without a compare, so that an unknown code in a gate
+    // In reset the code holds until the plates track (TRACK) and then takes
+    // the first trial code (CLEAR), which SAMPLE and the hold find there
+    // already. It is set without a compare, so that an unknown code in a gate
     // simulation does not stay unknown. In a conversion the whole code holds
     // for the first cycle of tracking, while top_reset takes X to ground, and
     // the MSB bits hold to the end of tracking, while their drivers let go.
     // The LSB plates return to VSS from r1. Outside a conversion and its
     // tracking the code holds.
     if (resetting) begin
-      if (closed)
+      if (tracking)
         dac_next = FirstCode;
       else
         dac_next = dac;

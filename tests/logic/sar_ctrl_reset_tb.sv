@@ -78,7 +78,7 @@ module sar_ctrl_reset_tb;
   // RESET REQUESTS
   // An edge takes a reset if RST_N is low at it or fell since the last edge.
   // edges_since_request is 0 after such an edge, and a reset sequence ends
-  // at the latest two edges after the last one (CLOSE, CLEAR, OPEN).
+  // at the latest two edges after the last one (TRACK, CLEAR, SAMPLE).
   logic   fell_since_edge = 1'b0;
   integer edges_since_request = 1000;
 
@@ -92,12 +92,9 @@ module sar_ctrl_reset_tb;
     fell_since_edge = 1'b0;
   end
 
-  // The three phases must agree at every check point. In a reset, and there
-  // only, top_reset may be closed with the sampling switches open and the
-  // drivers on.
+  // The three phases must agree at every check point.
   always @(clk) if (checking) #(Settle)
-    check((top_rst === track && drive === !track)
-          || (edges_since_request <= 1 && top_rst === 1'b1 && track === 1'b0 && drive === 1'b1),
+    check(top_rst === track && drive === !track,
           $sformatf("phases split: track %b, top_rst %b, drive %b, %0d edges after a reset request",
                     track, top_rst, drive, edges_since_request));
 
@@ -105,7 +102,8 @@ module sar_ctrl_reset_tb;
   // cleared under it at an earlier edge, and at the end of a reset only from
   // the first trial code. Otherwise X floats while plates move. No reset edge
   // may move the code while top_reset was open before it, nor switch a
-  // sampling switch or the drivers unless top_reset is closed after it.
+  // sampling switch or the drivers unless top_reset is closed after it or the
+  // edge ends tracking on the first trial code.
   logic       top_rst_before, track_before, drive_before;
   logic [9:0] dac_before;
 
@@ -127,7 +125,7 @@ module sar_ctrl_reset_tb;
       check(dac === dac_before,
             $sformatf("the code went from %b to %b at a reset edge with top_reset open", dac_before, dac));
     if (checking && edges_since_request <= 2 && (track !== track_before || drive !== drive_before))
-      check(top_rst === 1'b1,
+      check(top_rst === 1'b1 || (top_rst_before === 1'b1 && track_before === 1'b1 && dac_before === FirstCode),
             $sformatf("track %b to %b, drive %b to %b at a reset edge, and top_reset open after it",
                       track_before, track, drive_before, drive));
   end
@@ -144,10 +142,11 @@ module sar_ctrl_reset_tb;
                     where, track, top_rst, drive, dac));
   endtask
 
-  // A reset step with top_reset closed: sampling switches open, drivers on.
-  task automatic check_closed(input string where, input logic [9:0] code);
-    check(track === 1'b0 && top_rst === 1'b1 && drive === 1'b1 && dac === code,
-          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected top_reset closed on %b",
+  // A reset step that tracks: top_reset and the sampling switches closed,
+  // the drivers off.
+  task automatic check_tracking(input string where, input logic [9:0] code);
+    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0 && dac === code,
+          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected tracking on %b",
                     where, track, top_rst, drive, dac, code));
   endtask
 
@@ -205,12 +204,13 @@ module sar_ctrl_reset_tb;
   // code with LSB bits set, or on other MSB bits with the LSB bits clear.
   // The state is forced at time 0 and released before the first edge, and
   // RST_N is low over two edges and released half a cycle after the second.
-  // Each copy must keep top_reset closed while RST_N is low from the first
-  // edge, reach the idle hold at the third edge and keep it, move no code at
-  // an edge where top_reset was open, switch track or drive only where
-  // top_reset is closed after the edge, open top_reset only from the first
-  // trial code, keep track low, drive high and comp_clk low from the first
-  // edge, and publish nothing. The gate netlist has other flip-flop names and
+  // Each copy must track while RST_N is low from the first edge, on the
+  // first trial code from the second, reach the hold at the third edge and
+  // keep it, move no code at an edge where top_reset was open, switch track
+  // or drive only where top_reset is closed after the edge or tracking ends
+  // on the first trial code, open top_reset only from the first trial code,
+  // keep the phases together and comp_clk low from the first edge, and
+  // publish nothing. The gate netlist has other flip-flop names and
   // no state that a force can leave behind, so these cases run in the RTL
   // view only.
   localparam int StartEdges = 10;
@@ -300,23 +300,24 @@ module sar_ctrl_reset_tb;
       check_start(top_rst_edge === 1'b1 || dac === dac_edge,
                   $sformatf("the code went from %b to %b at edge %0d with top_reset open",
                             dac_edge, dac, edge_count));
-      check_start((track === track_edge && drive === drive_edge) || top_rst === 1'b1,
+      check_start((track === track_edge && drive === drive_edge) || top_rst === 1'b1
+                  || (top_rst_edge === 1'b1 && track_edge === 1'b1 && dac_edge === FirstCode),
                   $sformatf("track %b to %b, drive %b to %b at edge %0d, and top_reset open after it",
                             track_edge, track, drive_edge, drive, edge_count));
       if (top_rst_edge === 1'b1 && top_rst !== 1'b1)
         check_start(dac_edge === FirstCode,
                     $sformatf("top_reset opened at edge %0d from code %b", edge_count, dac_edge));
-      check_start(track === 1'b0 && drive === 1'b1 && comp_clk === 1'b0,
-                  $sformatf("track %b, drive %b, comp_clk %b at edge %0d, expected 0, 1, 0",
-                            track, drive, comp_clk, edge_count));
+      check_start(top_rst === track && drive === !track && comp_clk === 1'b0,
+                  $sformatf("track %b, top_rst %b, drive %b, comp_clk %b at edge %0d",
+                            track, top_rst, drive, comp_clk, edge_count));
       if (edge_count <= 2)
-        check_start(top_rst === 1'b1 && (edge_count == 1 || dac === FirstCode),
-                    $sformatf("top_rst %b, dac %b at edge %0d with RST_N low, expected top_reset closed%s",
-                              top_rst, dac, edge_count, edge_count == 1 ? "" : " on the first trial code"));
+        check_start(track === 1'b1 && (edge_count == 1 || dac === FirstCode),
+                    $sformatf("track %b, dac %b at edge %0d with RST_N low, expected tracking%s",
+                              track, dac, edge_count, edge_count == 1 ? "" : " on the first trial code"));
       else
-        check_start(top_rst === 1'b0 && dac === FirstCode,
-                    $sformatf("top_rst %b, dac %b at edge %0d, expected the idle hold",
-                              top_rst, dac, edge_count));
+        check_start(track === 1'b0 && top_rst === 1'b0 && dac === FirstCode,
+                    $sformatf("track %b, top_rst %b, dac %b at edge %0d, expected the hold",
+                              track, top_rst, dac, edge_count));
     end
   end
 `endif
@@ -348,29 +349,29 @@ module sar_ctrl_reset_tb;
     #(15 * 2 * HalfPeriod);
 
     // RST_N released after one edge with EN low: the reset still runs its
-    // three steps, CLOSE with the code held, CLEAR and OPEN.
+    // three steps, TRACK with the code held, CLEAR and SAMPLE.
     convert_once();
     rst_n = 1'b0;
     edges(1);
-    check_closed("release after one edge, first edge", 10'd601);
+    check_tracking("release after one edge, first edge", 10'd601);
     rst_n = 1'b1;
     edges(1);
-    check_closed("release after one edge, second edge", FirstCode);
+    check_tracking("release after one edge, second edge", FirstCode);
     edges(1);
     check_hold("release after one edge, third edge");
     edges(3);
     check_case("release after one edge");
 
     // RST_N low over two edges and released half a cycle after the second,
-    // with EN high: CLOSE, CLEAR and OPEN, and the first r0 at the fourth edge.
+    // with EN high: TRACK, CLEAR and SAMPLE, and the first r0 at the fourth edge.
     convert_once();
     after_rise(HalfPeriod);
     rst_n = 1'b0;
     en = 1'b1;
     edges(1);
-    check_closed("two edges with EN high, first edge", 10'd601);
+    check_tracking("two edges with EN high, first edge", 10'd601);
     edges(1);
-    check_closed("two edges with EN high, second edge", FirstCode);
+    check_tracking("two edges with EN high, second edge", FirstCode);
     #(HalfPeriod - InputDelay) rst_n = 1'b1;
     edges(1);
     check_hold("two edges with EN high, third edge");
@@ -385,22 +386,22 @@ module sar_ctrl_reset_tb;
     edges(1);
 
     // An RST_N pulse between two edges after a conversion, which left code
-    // 601: CLOSE, CLEAR and OPEN. A second pulse finds the first trial code
-    // already, so CLOSE is followed by OPEN at once.
+    // 601: TRACK, CLEAR and SAMPLE. A second pulse finds the first trial code
+    // already, so TRACK is followed by SAMPLE at once.
     after_rise(InputDelay);
     rst_n = 1'b0;
     #(20.0) rst_n = 1'b1;
     edges(1);
-    check_closed("pulse after a conversion, first edge", 10'd601);
+    check_tracking("pulse after a conversion, first edge", 10'd601);
     edges(1);
-    check_closed("pulse after a conversion, second edge", FirstCode);
+    check_tracking("pulse after a conversion, second edge", FirstCode);
     edges(1);
     check_case("pulse after a conversion");
     after_rise(InputDelay);
     rst_n = 1'b0;
     #(20.0) rst_n = 1'b1;
     edges(1);
-    check_closed("pulse in the idle hold of a reset, first edge", FirstCode);
+    check_tracking("pulse in the idle hold of a reset, first edge", FirstCode);
     edges(1);
     check_case("pulse in the idle hold of a reset");
 
@@ -410,9 +411,10 @@ module sar_ctrl_reset_tb;
     pulse_in_cycle(6, 16);
     pulse_in_cycle(12, 6);
 
-    // RST_N falls in tracking, the clock stops after the CLOSE edge, and RST_N
-    // is released before the clock runs again. Nothing moves without the
-    // clock, and the reset runs CLEAR and OPEN once the clock is back.
+    // RST_N falls in tracking, the clock stops after the first reset edge,
+    // which clears the code under top_reset, and RST_N is released before the
+    // clock runs again. Nothing moves without the clock, and the reset samples
+    // once the clock is back.
     convert_once();
     after_rise(InputDelay);
     en = 1'b1;
@@ -422,28 +424,28 @@ module sar_ctrl_reset_tb;
     edges(1);
     clock_running = 1'b0;
     #(3 * HalfPeriod);
-    check_closed("the clock stopped in reset", 10'd601);
+    check_tracking("the clock stopped in reset", FirstCode);
     #(5 * 2 * HalfPeriod) rst_n = 1'b1;
     #(2 * HalfPeriod);
-    check_closed("the release with the clock stopped", 10'd601);
+    check_tracking("the release with the clock stopped", FirstCode);
     clock_running = 1'b1;
     edges(5);
     check_case("clock stopped in reset");
 
-    // The clock stops in the reset hold, with RST_N low: top_reset stays
-    // closed and the drivers stay on the first trial code. RST_N is released
-    // before the clock runs again, and the next edge opens top_reset.
+    // The clock stops in a long reset, with RST_N low: the plates keep
+    // tracking on the first trial code. RST_N is released before the clock
+    // runs again, and the next edge samples.
     rst_n = 1'b0;
     edges(4);
     clock_running = 1'b0;
     #(20 * 2 * HalfPeriod);
-    check_closed("clock stopped in the reset hold", FirstCode);
+    check_tracking("clock stopped in a long reset", FirstCode);
     rst_n = 1'b1;
     #(2 * HalfPeriod) clock_running = 1'b1;
     edges(1);
     check_hold("first edge after the restart");
     edges(2);
-    check_case("clock restarted after the reset hold");
+    check_case("clock restarted after a long reset");
 
     // The clock stops in the idle hold: both switches stay open.
     clock_running = 1'b0;

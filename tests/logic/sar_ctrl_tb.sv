@@ -72,9 +72,10 @@ module sar_ctrl_tb;
   endtask
 
   // REFERENCE SEQUENCE
-  // Outside a conversion the plates hold ref_held. Each reset edge closes
-  // top_reset with the code held, or else clears the code to the first trial
-  // code, or else holds while RST_N is low, or else opens top_reset. The
+  // Outside a conversion the plates hold ref_held. Each reset edge starts
+  // tracking with the code held, or in tracking clears the code to the first
+  // trial code, and once RST_N is high samples from tracking on the first
+  // trial code or keeps the hold. The
   // reference starts with top_reset open and an unknown code, as the RTL's
   // unknown start takes it.
   localparam logic [9:0] FirstCode = 10'b10_0000_0000;
@@ -109,7 +110,7 @@ module sar_ctrl_tb;
 
   // Step the reference at a rising edge, with en and rst_n as the DUT samples them.
   task automatic reference_edge();
-    logic was_track, was_top_rst, was_drive;
+    logic was_track, was_top_rst, was_drive, tracking, holding;
     was_track = ref_track;
     was_top_rst = ref_top_rst;
     was_drive = ref_drive;
@@ -121,17 +122,20 @@ module sar_ctrl_tb;
       ref_cycle = 0;
       ref_valid = 1'b0;
       ref_running = 1'b1;
-      if (!(ref_top_rst && !ref_track && ref_drive)) begin
-        ref_top_rst = 1'b1;
-      end else if (ref_held !== FirstCode) begin
-        ref_held = FirstCode;
-        ref_known = 1'b1;
-      end else if (rst_n) begin
-        ref_top_rst = 1'b0;
+      tracking = ref_top_rst && ref_track && !ref_drive;
+      holding = !ref_top_rst && !ref_track && ref_drive && ref_held === FirstCode;
+      if (rst_n && (holding || (tracking && ref_held === FirstCode))) begin
         ref_running = 1'b0;
+        ref_track = 1'b0;
+      end else begin
+        if (tracking) begin
+          ref_held = FirstCode;
+          ref_known = 1'b1;
+        end
+        ref_track = 1'b1;
       end
-      ref_track = 1'b0;
-      ref_drive = 1'b1;
+      ref_top_rst = ref_track;
+      ref_drive = !ref_track;
     end else begin
       ref_valid = ref_busy && ref_cycle == 12;
       if (ref_valid) begin
@@ -221,7 +225,7 @@ module sar_ctrl_tb;
     $timeformat(-9, 1, " ns", 12);
 
     // Reset with en high, RST_N low over the two edges that power-up needs:
-    // CLOSE, CLEAR, OPEN at the third edge and r0 at the fourth, and the
+    // TRACK, CLEAR, SAMPLE at the third edge and r0 at the fourth, and the
     // first frame must convert the first code. rst_n starts unknown, so that
     // its fall is an event. The code is unknown until the second edge in reset.
     en = 1'b1;
