@@ -6,7 +6,8 @@ cases by hand from the kit's model parameters. The first built sequence was read
 R18), and so was the first build, with short simulations (R19 to R25). A second reading of the
 plan raised three cases, which are the same as R19, R24 and R25 and are entered there. B1 was
 found while the front end was rebuilt, and B2 to B6 by a reading of the reset and idle states
-that followed it. The table keeps each finding, the fix and the test or run
+that followed it. The multi-INN build was read once more with short runs (R26 to R32), and the
+findings taken so far are entered here. The table keeps each finding, the fix and the test or run
 that covers it now. Anything not built yet stands in ``signoff/pending``.
 
 .. list-table::
@@ -121,7 +122,7 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - R21
      - The model-agreement row compared a model built from the whole sar_analog with its own offset, while the model rows used the block deck and the comparator's offset alone, missing the 1 to 2.6 mV that the switches add.
      - Serious
-     - One model path (bench/model_path.py) for codes, dacstep, model, trimsearch and sine: the block deck's weights, the sampling-edge offset of sar_analog and the comparator's threshold at each INN, the comparator noise, the droop, and the tester's search.
+     - One model path (bench/model_path.py) for codes, dacstep, model, trimsearch and sine: the block deck's weights, the sampling-edge offset of sar_analog and the comparator's threshold at each INN, the comparator noise, the droop, and the tester's search. A bench simulates only the blocks that its own rows read (R28).
      - ``model_agreement`` (``codes.model_error_lsb``) at every INN of the codes pairs and every corner.
    * - R22
      - With inputs at mid-code and one line fitted to the same eight codes, a code one step off left only 0.57 to 0.87 LSB, so the 1 LSB row passed a true error of up to 1.5 LSB.
@@ -131,8 +132,8 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - R23
      - The trim search ran without comparator offset, so its seeds never moved the search windows.
      - Minor
-     - trimsearch passes the decision offset and the droop of its seed, as the model bench does.
-     - ``trim_code`` row over 20 seeds at every corner.
+     - trimsearch passed the decision offset of its seed from then on. The search centres its windows on its own measured offset, so the tester's model path now carries no offset (R28): two samples at tt and ff_hot gave the same code and weight error with and without the offset decks.
+     - ``trim_code`` row over 20 seeds at every corner; pytest of the search at offsets from -15 to +15 LSB, which lands on the same code; ``make draws``.
    * - R24
      - One equal sample_tg a group tracked the 16-unit group with up to 15 ns and varied from 5 to 17 kOhm over the input range, which gave 47.2 dB on a transistor sine at 226.6 kHz at ss_cold while the model had no tracking term. The same case came from a second reading of the plan.
      - Serious
@@ -166,13 +167,23 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - B5
      - EN and RST_N reach several phase flip-flops with no synchroniser, and their setup and hold to CLK were not stated.
      - Moderate
-     - A window in the ports table: setup 5 ns and hold 0 ns to the rising edge of CLK, both driven from logic clocked by CLK. The routed block needs at most 4.48 ns of setup at its slow corner. A synchroniser would add an edge to every conversion start and reset end.
+     - A window in the ports table: setup 5 ns and hold 0 ns to the rising edge of CLK, both driven from logic clocked by CLK. The routed block needs at most 4.8 ns of setup at its slow corner (RST_N). A synchroniser would add an edge to every conversion start and reset end.
      - ``flow`` prints the window at the CLK pin at both corners; ``logic_reset`` case "inputs at the ends of their window". A setup violation cannot be shown in a zero-delay or unit-delay simulation.
    * - B6
      - The reset hold keeps the first trial of the sample taken in reset, so YP sits at about 2.18 V (INP = 0, INN = 1.5 V) or -0.68 V (INP = 1.5 V, INN = 0) for the whole reset. Estimated, not run.
      - Moderate
-     - None yet (listed).
+     - None yet. The reset of R31 still ends as r3 does, on the first trial of the sample taken in reset, because holding the top plates at INN with the drivers moved to code 512 took YP to -0.49 V (listed).
      - None yet.
+   * - R28
+     - The clean-clone sign-off took 213 minutes of CPU and 51 minutes on 8 cores, against 120 minutes of CPU and a machine that may have two cores. Every model and trimsearch seed simulated sar_analog's sampling edge and every block of the model path.
+     - Serious
+     - A seed simulates only the blocks whose draw moves a figure that its own bench's rows read: the array weights, the noise and the droop everywhere, the sampling edge and the comparator threshold only for the offset row at tt, and no offset in the tester's search. The noise deck's transient step went from 5 ps to 20 ps (0.002% on the estimate). The converter decks could not be made faster without moving codes (design notes).
+     - ``make draws`` (two samples at tt and ff_hot, what each block's draw moves); ``.ci/run`` on a clean clone under ``time``, with the CPU minutes by bench from ``bench/run_time.py`` in the design notes.
+   * - R31
+     - At 125 C and 1.62 V the codes bench took YP to -0.365 V at the first r0, because the reset step flip-flops start unknown and a start with the second step set goes straight to the hold with top_reset open.
+     - Minor
+     - Each reset edge takes its step from the phases and the code themselves, as a conversion's tracking does (r0, then code 512 under top_reset, tracking while RST_N is low, and r3 at the first edge after the release), so the hold is reached from any start state, with RST_N low over two edges after power-up. Closing top_reset and setting the code under it was tried first and took YP to -0.49 V (design notes).
+     - ``logic_reset``: one case for each of 96 start states (RTL), all of which fail on the old sequence; the codes bench's node figures at tt and ff, 125 C, 1.62 V (doc/crossings.md).
 
 Switch bench
 ------------

@@ -40,8 +40,8 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 | INP, INN | analog in | 0 to 1.5 V | inputs; INN also resets both top plates; source impedance at most 1 kOhm (INP) and 2 kOhm (INN) |
 | VREF | supply in | 1.5 V | reference, supplies the plate drivers |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
-| CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s). It must run from power-up, because until the first edge of reset the phases are unknown and can load INP and INN through the 10 kOhm resistors. It may stop only while the plates hold: EN low after a conversion, or from the first edge of a reset. Without a clock the phases and the code keep their state (top_reset stays closed if a reset closed it), RST_N clears only DATA and VALID, and the reset runs its steps once the clock is back |
-| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets in three steps at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse: the first closes top_reset, opens the sampling switches and turns the drivers on with the code held, the second sets the code to 512 under the closed top_reset, and while RST_N stays low the plates hold there (top plates at INN, X at ground). From there the first edge after the release opens top_reset, and the plates then hold with both switches open, so the bootstraps charge. A step already done is skipped, the steps run to the open even if RST_N rises earlier, and no conversion starts or is published before the edge after the open. Each step follows from the phases and the code alone, so the sequence reaches this hold from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it opens top_reset at edge 3, and EN high at edge 4 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
+| CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s). It must run from power-up, because until the first edge of reset the phases are unknown and can load INP and INN through the 10 kOhm resistors. It may stop only while the plates hold (EN low after a conversion, or after a reset). Without a clock the phases and the code keep their state, RST_N clears only DATA and VALID, and the reset runs its steps once the clock is back |
+| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse, with the steps of a conversion's tracking: the first closes top_reset while the drivers hold the code, then lets the drivers go and closes the sampling switches, and the next sets the code to 512, which moves only the LSB plates. The plates track while RST_N stays low. The first edge after the release samples as r3 does, and from then the plates hold with both switches open, so the bootstraps charge. A request that finds this hold keeps it, the steps run to the hold even if RST_N rises earlier, and no conversion starts or is published before the edge after it. Each step follows from the phases and the code alone, so the hold is reached from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it samples at edge 3, and EN high at edge 4 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
 | EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds the plates with both switches open, so the bootstraps stay charged. Setup 5 ns and hold 0 ns to the rising edge of CLK |
 | TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
 | DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |
@@ -49,8 +49,8 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 
 EN and RST_N are not synchronised inside the converter, so they must come from logic clocked by
 CLK. Each of them reaches several phase flip-flops, and an edge inside the setup and hold window
-could leave track and top_reset apart for a cycle. The routed sar_ctrl needs 4.4 ns (EN) and
-4.3 ns (RST_N) of setup at its slow corner and no hold at either corner, at the CLK pin
+could leave track and top_reset apart for a cycle. The routed sar_ctrl needs 3.5 ns (EN) and
+4.8 ns (RST_N) of setup at its slow corner and no hold at either corner, at the CLK pin
 (`bash flow/run_flow.sh` prints this window). A synchroniser was not added because it would move
 the start of every conversion and the end of every reset by an edge.
 

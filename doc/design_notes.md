@@ -67,6 +67,9 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 - **The first reset bench stopped with timestep too small.** RST_N rose on a falling clock edge inside d_cosim. Both RST_N edges now sit a quarter cycle from any clock edge.
 - **A reset released after one edge cleared the LSB plates as top_reset opened.** The reset steps were counted only while RST_N was low, so a release after the first edge skipped the LSB clear and the next edge cleared the LSB plates with X floating. Once a reset has started, its three steps now run to the end whatever RST_N does.
 - **An RST_N pulse between two edges did not reset the sequencer.** Only DATA and VALID cleared, and the conversion went on and published its code. A flip-flop set at once by RST_N now holds the request for the next edge, and reaches the phases and the code only through their D inputs.
+- **The power-up reset depended on the step flip-flops' start state (R31).** The three reset steps were counted by flip-flops with no defined power-up value. A start with the second step set went straight to the hold, so the drivers moved every plate while the top plates floated, and in the RTL simulation the first two reset edges left the phases unknown, which took YP to -0.365 V at tt, 125 C, 1.62 V. Each reset edge now takes its step from the phase flip-flops and the code themselves, so the hold is reached from any start state. The Icarus reset test forces each of 96 start states (track, top_rst, drive, reset_running, reset_taken and three kinds of code); the old sequence fails 80 of them, 40 by moving a plate or a phase with top_reset open.
+- **A code step under a closed top_reset pulled YP to -0.49 V.** The first rework closed top_reset with the drivers on and then set code 512 under it, so that the top plates sat at INN through the reset. In `reset_conversion` at tt the MSB plates fell from code 1023 in about a nanosecond, and the 2 kOhm INN source and top_reset could not hold YP, which fell to -0.49 V. The reset now moves the plates as a conversion does (r0, r1, r3): it tracks while RST_N is low and samples at the first edge after the release.
+- **The gate netlist stayed unknown after reset.** With the reset step chosen from the phases, the synthesised logic folded RST_N into the same cells as the unknown phases, so the gate simulation never left x. The decision is now a kept net of its own, gated by the reset request, which the first reset edge sees alone.
 - **netlist_to_spice refused a tie cell with one output used.** Yosys lists directions only for connected pins, so the HI pin of a conb_1 read as an open input. The directions now come from the cell modules in the same JSON file.
 
 ## Layout
