@@ -96,8 +96,19 @@ Command: `signoff sim bench/long_runs.toml edges droop codes -j 1` with the opti
 
 Figures in bold miss their limit (codes error 1 LSB at the typical corner and 2 LSB at the corners, model agreement 1 code, nodes at least -0.2 V). The droop holds the 146 uV budget at every crossing on the present front end.
 
-- At 1.62 V and 125 C (ff_hot_1v62, tt_125c_1v62) YP and YN of the codes bench are at -0.35 and -0.36 V at the first r0, after a power-up reset that the RTL simulation starts from unknown sequence flip-flops (design notes, Open at the end of the crossings). With those flip-flops at 0 the lowest node is -0.197 V and -0.2015 V, from the kick through the INN source at a sampling edge.
+- At 1.62 V and 125 C (ff_hot_1v62, tt_125c_1v62) YP and YN of the codes bench were at -0.35 and -0.36 V at the first r0, after a power-up reset that the RTL simulation started from unknown sequence flip-flops. The reset now reaches its hold from any start state (next section).
 - At ff_hot_1v62 the codes are off by 2.30 LSB after the fit and by 6 codes from the model, because the plate drivers' output PMOS, held off by only 0.12 V, leaks about 1.1 uA a bank into the tracking plates. A high-Vt pull-up gave 0.46 LSB and 0 codes there, and was not kept (design notes).
 - At 1.98 V (ss_cold_1v98, ff_rhigh) the lowest node is -0.218 and -0.200 V, 18 and 0.4 mV past the limit.
 - device_max_v above 1.98 V at 1.98 V is the bootstrap stress that the design notes describe.
+
+### Codes after the power-up reset rework, at 125 C and 1.62 V
+
+Command: `signoff sim bench/long_runs.toml codes --corner tt --at temp=125 --at vdd=1.62` and `--corner ff_hot --at vdd=1.62`, on the reset that takes its steps from the phases and the code (commit 149f66b; schematic front end, extracted array, RTL in d_cosim).
+
+| Crossing | codes max error | model against transistors | node_low (codes), node | node over VDD (codes) |
+|---|---|---|---|---|
+| ff_hot_1v62 | **2.30 LSB** | **6 codes** | **-0.2015 V**, YP | -0.010 V |
+| tt_125c_1v62 | 0.34 LSB | 1 code | -0.197 V, YP | -0.010 V |
+
+The power-up excursion is gone at both crossings. The lowest node is now YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999 (the kick through the INN source), which misses the -0.2 V row by 1.5 mV at ff_hot_1v62. The codes miss there is the drivers' pull-up leakage described above. Both stay listed.
 

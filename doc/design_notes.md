@@ -86,7 +86,7 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 
 ## Open at the end of the crossings
 
-- **Top plates below ground after the power-up reset, 125 C and 1.62 V.** The lowest node of the codes bench at tt, 125 C, 1.62 V is YP, with YN, at the first r0 (-0.365 V). The sequence flip-flops of sar_ctrl have no defined power-up value, so in the RTL simulation the first two reset edges left track, top_rst and drive unknown. d_cosim's bridge gives VDD/2 for an unknown, which the buffers read as low at this corner, so top_reset never closed. At the third reset edge the MSB drivers took their plates from about 1.49 V to code 512 under the floating top plates, YP and YN fell to -0.60 V, and top_reset, its source below ground, had brought them back only to -0.365 V by r0. Flip-flops that power up with reset_twice high would do the same. With the sequence flip-flops starting at 0 (a scratch copy of the RTL, run by hand on the bench's own deck and not committed) the lowest node was -0.197 V at tt, 125 C, 1.62 V and -0.2015 V at ff, 125 C, 1.62 V, both on YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999, the kick through the INN source. The fix is a reset sequence with a defined start, for example one counted from the release of RST_N. It moves the first conversion of every converter bench and was not made. Open.
+- **Top plates below ground after the power-up reset, 125 C and 1.62 V.** The lowest node of the codes bench at tt, 125 C, 1.62 V was YP, with YN, at the first r0 (-0.365 V), because the reset step flip-flops had no defined power-up value (Logic, R31). With the reset that takes its steps from the phases and the code, the same runs give -0.197 V at tt, 125 C, 1.62 V and -0.2015 V at ff, 125 C, 1.62 V, both on YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999, the kick through the INN source (`signoff sim bench/long_runs.toml codes --corner tt --at temp=125 --at vdd=1.62` and `--corner ff_hot --at vdd=1.62` on commit 149f66b; schematic front end, extracted array). The power-up part is closed; the 1.5 mV miss at ff, 125 C, 1.62 V is open.
 - **Driver leakage into the tracking plates at 125 C and 1.62 V.** At ff, 125 C, 1.62 V the codes missed by 2.30 LSB after the fit and by 6 codes from the model. At the end of tracking the N bank sat 11.2 mV above the INN pin at INN = 0 and the P bank 2.9 mV above INP, because the standard-Vt 8/0.15 output PMOS of the plate drivers, held off by only VDD - VREF = 0.12 V, leaked about 1.1 uA a bank through the 10 kOhm resistors. The leak falls as the plate rises, so the error changes with the level and is not removed as gain. A high-Vt 10.5/0.15 pull-up (60 pA off at ff, 125 C, 1.62 V against 150 nA, and the same on-current at ss, -40 C) gave 0.46 LSB and 0 codes from the model there, and left the codes at tt and ss_cold as they were (0.31 LSB, 1 code, lowest node -0.183 and -0.177 V). It was not kept, because the edges bench at ss_cold then took YP to -0.211 V at INN = 0, INP = 0.75 V, against -0.108 V with the standard pull-up: the high-Vt device turns on later as its gate falls, so the bit 9 plate rises behind the falling plates at r3 (R16). Runs: `signoff sim signoff/giasplitsar.toml codes --corner ff_hot --at vdd=1.62`, `codes --corner tt`, `codes --corner ss_cold` and `edges --corner ss_cold`, on a copy of commit cc7eb74 with the high-Vt pull-up (schematic front end, extracted array); the -0.108 V is `edges --corner ss_cold` on cc7eb74 itself. The pull-up's enable leading the pull-down's by one more gate, or a wider device, is the next attempt. Open.
 - **Bootstrap bottom plate dragged below ground at turn-on, 1.98 V.** When XMT joins the top plate to the switch gate, the top plate falls about 0.26 V in 50 ps. The 1/0.3 hold device XMB cannot sink that charge, so the bottom plate reaches -0.24 V with its gate at VDD, which puts 2.23 V from drain to gate at ss_cold and 1.98 V (2.28 V at ff_hot), in the edges bench (`signoff sim signoff/giasplitsar.toml edges --corner ff_hot` and `--corner ss_cold --at vdd=1.98`). Attempts, each on the edges bench at ff_hot (schematic front end, extracted array):
   - A strong hold device on the bottom plate gated by the switch input, tried in a bench of the bootstrap alone. The input's overshoot at turn-off switched it on as the switch opened, so it was dropped.
