@@ -1,8 +1,8 @@
 """CPU time of each bench of a sign-off run, summed over its run folders.
 
-A command bench prints its own CPU seconds (cpu_s, the script and every simulation it started) as
-the last line of command.log. A deck bench prints none, so its wall time, from the start of its
-command to the end of its log, is taken instead and marked so."""
+A Python bench prints its own CPU seconds (cpu_s, the script and every simulation it started) as
+the last line of command.log. A deck bench and a shell command print none, so their wall time,
+from the start of the command to the end of its log, is taken instead and marked so."""
 
 import argparse
 import re
@@ -15,14 +15,18 @@ CPU = re.compile(r"(?m)^cpu_s = ([0-9.]+)$")
 
 def run_seconds(folder):
     """(seconds, 'cpu' or 'wall') of one run folder."""
-    command = folder / "command.log"
-    if command.exists():
-        found = CPU.findall(command.read_text(errors="replace"))
-        if not found:
-            raise ValueError(f"{command} has no cpu_s line")
-        return float(found[-1]), "cpu"
-    log, started = folder / "run.log", folder / "run.log.cmd"
-    if log.exists() and started.exists():
+    for name in ("command.log", "run.log"):
+        log, started = folder / name, folder / f"{name}.cmd"
+        if not log.exists():
+            continue
+        text = log.read_text(errors="replace")
+        if re.search(r"(?m)^cpu_s\b", text):
+            found = CPU.findall(text)
+            if not found:
+                raise ValueError(f"{log} has a cpu_s line that is not a number")
+            return float(found[-1]), "cpu"
+        if not started.exists():
+            raise ValueError(f"{log} has no cpu_s line and no {started.name} to time it by")
         return log.stat().st_mtime - started.stat().st_mtime, "wall"
     raise ValueError(f"{folder} holds neither command.log nor run.log")
 

@@ -33,7 +33,16 @@ def test_sums_command_benches_and_times_decks(tmp_path):
     assert found["supply"] == [90.0, 1, {"wall"}]
 
 
-def test_missing_cpu_line_fails(tmp_path):
+def test_command_without_cpu_line_is_timed_by_wall(tmp_path):
+    command_run(tmp_path, "flow", "tt", "slack_slow_ns = 0.7\n")
+    folder = tmp_path / "flow" / "tt"
+    (folder / "command.log.cmd").write_text("bash flow/run_flow.sh")
+    os.utime(folder / "command.log.cmd", (2000, 2000))
+    os.utime(folder / "command.log", (2082, 2082))
+    assert run_time.by_bench(tmp_path)["flow"] == [82.0, 1, {"wall"}]
+
+
+def test_missing_cpu_line_and_start_fails(tmp_path):
     command_run(tmp_path, "model", "tt", "sndr_db = 59\n")
     with pytest.raises(ValueError, match="cpu_s"):
         run_time.by_bench(tmp_path)
