@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 LONG := signoff sim bench/long_runs.toml -j 2
 CROSSING_BENCHES := comparator switches dacstep droop edges codes
 
-.PHONY: all python logic cdac mag plot typ corners dacstep supply model trimsearch droop switches edges comparator flow crossings sine test signoff layout datasheet clean
+.PHONY: all python logic cdac mag plot typ corners dacstep supply model trimsearch droop draws switches edges comparator flow crossings sine test signoff layout datasheet clean
 
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_EXE ?= python3
@@ -61,6 +61,11 @@ trimsearch: python
 droop:
 	$(LONG) droop --corner ff_hot --out build/droop/ff_hot
 	$(LONG) droop --corner ff_hot --at vdd=1.62 --out build/droop/ff_hot_1v62
+
+# What each block's own mismatch draw moves in the model and trimsearch figures, two samples at tt
+# and ff_hot; recorded in doc/design_notes.md (CI time)
+draws: python
+	$(LONG) draws --out build/draws
 
 # BLOCK BENCHES
 switches:

@@ -53,7 +53,10 @@ def main():
     rows = {}
     for spec in options.spec:
         for bench, (seconds, runs, kinds) in by_bench(spec).items():
-            rows[f"{Path(spec).parent.name}/{bench}"] = (seconds, runs, "/".join(sorted(kinds)))
+            # A fault's rerun sits in faults/NAME/run/spec.
+            owner = Path(spec).parent
+            label = owner.parent.name if owner.name == "run" else owner.name
+            rows[f"{label}/{bench}"] = (seconds, runs, "/".join(sorted(kinds)))
     print(f"{'bench':40} {'runs':>5} {'minutes':>8}  time")
     for name, (seconds, runs, kinds) in sorted(rows.items(), key=lambda row: -row[1][0]):
         print(f"{name:40} {runs:5d} {seconds / 60:8.1f}  {kinds}")

@@ -60,7 +60,7 @@ operating conditions.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` of `.ci/run` on a
-clean clone of commit c62465a. The analog front end is simulated from its schematic (kit
+clean clone of commit 62a0527. The analog front end is simulated from its schematic (kit
 transistors and MIM capacitors, with estimated wire loads outside the array), the CDAC array from
 its Magic extraction, and the logic as RTL in ngspice's d_cosim behind kit buffers, except in the
 supply bench, where it is the synthesised netlist of kit cells. The sign-off tool labels the
@@ -73,27 +73,29 @@ run 20 fixed mismatch seeds at each corner.
 | The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 2.93 LSB (missed) | 1.34 LSB | codes_1msps, the same |
 | Model codes against transistor codes | 1 LSB | 1 | 1 | 0 | codes, model against the same |
 | DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.958 to 1.249 | 0.938 to 1.195 | 0.859 to 1.202 | dacstep, extracted array |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of codes near 423, 0 and 1023 | 30 uA | 10.8 uA | | | supply, schematic, logic as kit transistors |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of a code near 430 at INN = 1.5 V, 0 at 0.75 V and 1023 at 0 | 30 uA | 11.0 uA | | | supply, schematic, logic as kit transistors |
 | Trim code against the best code, 20 seeds | 1 step | 0 | 0 | 0 | trimsearch, model from block simulations |
-| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.1 dB | 59.6 dB | 58.2 dB | model, with .noise estimates |
-| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.44 LSB | 0.48 LSB | model |
-| Converter offset, 20 seeds, worst INN (reported) | none | -11.0 to 4.2 LSB | | | model |
+| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.2 dB | model, with .noise estimates |
+| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.44 LSB | 0.64 LSB | model |
+| Converter offset, 20 seeds, worse of INN = 0 and 1.5 V (reported) | none | -11.0 to 4.2 LSB | | | model |
 | CDAC array area (reported) | none | 18308 um2 | | | layout |
 | Lowest node voltage while converting (project row) | -0.2 V | -0.184 V | -0.179 V | -0.190 V | codes, the same |
-| Highest node voltage above VDD (project row) | 0.2 V | -0.200 V | -0.036 V | -0.330 V | codes, the same |
+| Highest node voltage above VDD (project row) | 0.2 V | -0.200 V | -0.035 V | -0.341 V | codes, the same |
 | Nodes with RST_N asserted in cycle 12 (project rows) | -0.2 V, VDD + 0.2 V | -0.146 V, VDD - 0.210 V | | | reset_conversion, the same |
 | Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, logic_reset (RTL in Icarus) |
-| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.74 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
+| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.77 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
 
 The array alone (signoff/cdac_array.toml, kind analog) has zero DRC errors, an LVS match and MSB
 steps within 0.15 LSB of 1 LSB at its best trim code on the extracted netlist. The codes pairs
 sit a quarter LSB from a transition, so a converter without error reads 0.31 LSB. The stretch row
-at 1 MS/s is missed at ss_cold and gates nothing. The comparator and sampling noise in the SNDR
-row are estimates from .noise (ngspice has no periodic noise analysis), and the SNDR tone of the
-model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end,
+at 1 MS/s is missed at ss_cold and gates nothing. The comparator noise in the SNDR row is an
+estimate from .noise (ngspice has no periodic noise analysis), the sampling noise is still kT/C of a
+fixed 1.75 pF, and the SNDR tone of the model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end,
 extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at ff_hot against the model's
 60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses
-at ff, 125 C, 1.62 V and the lowest node misses at four crossings (Crossings, recorded runs).
+at ff, 125 C, 1.62 V and the lowest node misses at three crossings (Crossings, recorded runs).
+The run took 30.3 minutes and 146 minutes of CPU on 8 cores, over the 120 minutes that CI may
+spend (CI time, design notes).
 Open findings and parts not built yet are listed in `signoff/pending` and in
 `doc/design_review.rst`.
 
@@ -116,9 +118,11 @@ that is not met yet, and every part of the specification that is not built yet, 
     make test        # the Python and logic tests
 
 `make dacstep`, `make supply`, `make switches`, `make edges` and `make comparator` run the other
-benches, and `make signoff` runs the whole sign-off as CI does (`.ci/run`). Three targets run
+benches, and `make signoff` runs the whole sign-off as CI does (`.ci/run`). These targets run
 outside CI and are recorded in doc/: `make crossings` (doc/crossings.md), `make sine`
-(doc/sine.md) and `make droop`. `make datasheet` is not built yet.
+(doc/sine.md), `make droop` and `make draws` (what each block's mismatch draw moves in the model,
+doc/design_notes.md). `python3 bench/run_time.py build/signoff/giasplitsar/spec` sums the CPU time
+of a sign-off run by bench. `make datasheet` is not built yet.
 
 ## Layout of the repository
 

@@ -84,6 +84,91 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
 - **Bridge resized.** The extracted Cpx is 99.7 fF (P) and 104.1 fF (N) plus about 5 fF of wiring outside the array, and the array adds 9.7 fF from X to Y beside the bridge. The bridge was redrawn at 50.4 fF, so that with that wiring it comes to 60.1 fF, and the searched trim code lands between 6 and 9 at the three corners (dacstep on the extracted array).
 - **P side's input weight 0.84% below the N side's.** Three P Y strips had the VSS guard of an N X strip 0.3 um below them, which put 14.5 fF more from YP to VSS, and the met5 band over a Y strip also loaded the X strip below it. Because INN enters both arrays, that made an offset of about 8 LSB at INN = 1.5 V that no trim or fit removes. A guard and a met5 band now sit in every gap between rows, and every trunk runs to the same height on both sides, so YP and YN match within 0.8 fF and XP and XN within 0.1 fF (layout/compare_sides.py), and the input weights within 0.06%. The N rows cannot be an exact mirror of the P rows, because the P rows map onto themselves under the point symmetry of the MSB units.
 
+## CI time
+
+The clean-clone sign-off of commit e368f2b took 213 minutes of CPU and 51 minutes on 8 cores (R28). Most of it went to model and trimsearch seeds that each simulated every block of the model path, and to the converter decks.
+
+### What a seed simulates
+
+`make draws` (`signoff sim bench/long_runs.toml draws`, two samples at tt and at ff_hot, on commit 79f0bd4) builds the model of each sample with every block drawn, then again with one block at a time on its nominal devices, and prints how far each figure moved. All figures come from the model built from block simulations (schematic, extracted array).
+
+| Block on nominal devices | SNDR moved | DNL moved | Offset moved | Trim code, weight error |
+|---|---|---|---|---|
+| array weights (array, top_plates, trim bank) | -0.04 to +0.05 dB | +0.055 to +0.105 LSB | below 0.001 LSB | unchanged, below 0.008 LSB |
+| sar_analog's sampling edge | -0.014 to +0.032 dB | at most 0.004 LSB | 0.001 to 0.023 LSB | unchanged |
+| comparator threshold | +0.04 to +0.10 dB | 0 | 3.5 to 8.0 LSB | unchanged |
+| droop | -0.012 to 0 dB | at most 0.004 LSB | below 0.001 LSB | unchanged |
+
+Only the array's draw moves a figure of the SNDR, DNL or trim rows by more than 0.05 LSB, and only the threshold's (and, over the 20 samples of the earlier model run, the sampling edge's, whose own figure spread by 0.13 mV or 0.1 LSB) moves the offset. So:
+
+- trimsearch simulates the weights, the comparator noise and the droop at the tester's INN. The search centres its windows on its own offset, so its path has none (pytest: the same code for offsets from -15 to +15 LSB).
+- model simulates the weights, the noise and the droop at the three INN levels for SNDR and DNL, and at tt alone, where the offset row is taken, the sampling edge and the threshold at INN = 0 and 1.5 V.
+- codes keeps the whole path at four INN levels for model_agreement, codes_1msps and dacstep take the tester's path, and the noise deck's transient step went from 5 ps to 20 ps (194.894 against 194.898 uV at tt).
+- Against the model with every deck, the model bench as it now runs moved SNDR by -0.013 to +0.083 dB and DNL by at most 0.004 LSB in those four samples, and trimsearch moved nothing.
+
+A trimsearch seed fell from 32 s to 11 s of CPU and a model seed from about 80 s to 11 s (35 s at tt).
+
+### Converter decks
+
+The codes deck at tt (8 conversions, 40379 accepted and 15527 rejected time points, 70% of the time in device evaluation) was run on the same stimulus with each option below. A change was to be kept only if no code moved and no node figure moved by more than 10 mV. None qualified, so the converter decks run as before.
+
+| Option on the codes deck at tt | CPU | Codes | Largest node change |
+|---|---|---|---|
+| as signed off (reltol 1e-4, KLU) | 507 s of ngspice, 659 s in all | reference | reference |
+| `.save` of the 43 measured nodes only | 558 s | equal | 0 |
+| method gear | 682 s | equal | 0.4 mV |
+| vntol 1e-5, abstol 1e-10 | 519 s | equal | 0.3 mV |
+| reltol 5e-4 | 422 s | 4 of 8 move by one code | 75 mV |
+| reltol 1e-3 | 282 s | move by up to 3 codes | 26 mV |
+| chgtol 1e-13 | 290 s | 4 of 8 move by one code | 68 mV |
+| the supply deck at reltol 1e-3 | 193 s against 567 s | | current 14.5 against 10.8 uA |
+
+The codes of these decks are resolved by the simulator to about one code, so any tolerance that saves time moves them. The reset bench was shortened instead, to one conversion after the reset (158 s against 324 s, the same node figures and an exact code), and codes_1msps takes the tester's path.
+
+### The run
+
+`time bash .ci/run` on a clean clone of commit 62a0527 with an empty HOME, 8 cores: SIGNOFF PASS for both configurations, 230 tests passed, 1817 s (30.3 minutes) and 146 minutes of user CPU, against 30 minutes and 120 minutes. The spec stage took 1468 s and the faults 321 s. CPU by bench (`python3 bench/run_time.py` over the run folders; a shell or deck bench prints no CPU time, so its wall time is given):
+
+| Bench | Runs | Minutes | |
+|---|---|---|---|
+| codes | 3 | 40.8 | CPU |
+| codes_1msps | 3 | 37.1 | CPU |
+| model | 60 | 22.4 | CPU |
+| supply | 1 | 15.9 | wall |
+| trimsearch, trim-bus fault | 60 | 10.1 | CPU |
+| trimsearch | 60 | 9.9 | CPU |
+| dacstep | 3 | 3.9 | CPU |
+| dacstep, bit 9 driver fault | 3 | 3.7 | CPU |
+| reset_conversion | 1 | 3.6 | CPU |
+| flow | 1 | 1.5 | wall |
+| array_steps (cdac_array) | 3 | 0.3 | CPU |
+| logic, logic_reset, logic fault | 3 | below 0.1 | wall |
+
+Under eight runs at once a codes run took 13.6 minutes of CPU against 11 alone, and a codes_1msps run 12.4 against 9.3. The converter decks now take 97 of the 146 minutes, so the budget is not met (listed as ci_time). What is left is the converter decks themselves: fewer or cheaper devices in the front end, or a bench that needs fewer simulated cycles.
+
+### Rows before and after
+
+Before: the clean-clone run of commit c62465a (README results of that run). After: the run above. Converter rows are schematic front end with the extracted array; model rows come from the model.
+
+| Row | Before | After |
+|---|---|---|
+| codes_typ (tt) | 0.31 LSB | 0.312 LSB |
+| codes_corners (worst, ff_hot) | 0.46 LSB | 0.465 LSB |
+| codes_1msps (stretch) | 1.14, 2.93, 1.34 LSB | 1.138, 2.928, 1.336 LSB |
+| model_agreement (tt, ss_cold, ff_hot) | 1, 1, 0 | 1, 1, 0 |
+| dacstep_min, dacstep_max | 0.859 to 1.249 LSB | 0.859 to 1.249 LSB |
+| supply_current | 10.8 uA (INN = 0.75 V) | 11.04 uA (worst of INN = 0, 0.75, 1.5 V) |
+| trim_code | 0 steps | 0 steps |
+| sndr (tt, ss_cold, ff_hot worst) | 59.1, 59.6, 58.2 dB | 59.16, 59.66, 58.17 dB |
+| dnl (tt, ss_cold, ff_hot worst) | 0.43, 0.44, 0.48 LSB | 0.43, 0.44, 0.64 LSB |
+| offset (tt, stretch) | -11.0 to 4.2 LSB | -10.98 to 4.21 LSB |
+| node_low, node_high (worst) | -0.190 V, -0.036 V | -0.190 V, -0.035 V |
+| reset_node_low, reset_node_high | -0.146 V, VDD - 0.210 V | -0.146 V, VDD - 0.210 V |
+| logic, logic_reset | 0, 0 | 0, 0 |
+| flow slack slow, fast, violations | 0.74, 0.25 ns, 0 | 0.767, 0.254 ns, 0 |
+
+Every row moved within the two-sample study's bounds except one DNL sample. At ff_hot, sample 7 of the model bench searched trim code 5 where the other samples found 6, and its DNL rose to 0.64 LSB. Without an offset in the path the search draws its noise in another order, and with an averaging count of 4 it landed one step from the best code in 1 of 60 samples (the trim row, which trimsearch runs, found the best code in all 60). The DNL row still holds.
+
 ## Open at the end of the crossings
 
 - **Top plates below ground after the power-up reset, 125 C and 1.62 V.** The lowest node of the codes bench at tt, 125 C, 1.62 V was YP, with YN, at the first r0 (-0.365 V), because the reset step flip-flops had no defined power-up value (Logic, R31). With the reset that takes its steps from the phases and the code, the same runs give -0.197 V at tt, 125 C, 1.62 V and -0.2015 V at ff, 125 C, 1.62 V, both on YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999, the kick through the INN source (`signoff sim bench/long_runs.toml codes --corner tt --at temp=125 --at vdd=1.62` and `--corner ff_hot --at vdd=1.62` on commit 149f66b; schematic front end, extracted array). The power-up part is closed; the 1.5 mV miss at ff, 125 C, 1.62 V is open.
@@ -94,9 +179,4 @@ The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff 
   - The same with 30 fF on on_b, on_late and bottom_off: 2.09 V at ff_hot and 2.10 V at ss_cold, 1.98 V, with the gate 19 ns instead of 2 ns from its final boost after a cold start. The codes bench at tt then read -0.2018 V on YP against -0.184 V, past the node row, so neither change was kept.
   What stays above 1.98 V comes from outside the bootstrap: the kit cells that drive rst and sample overshoot VDD by 0.03 to 0.09 V at turn-off, which the input inverter of every bootstrap and XMXR of top_reset see, and the INN pin dips to -0.11 V through its 2 kOhm source while on_late sits at VDD, which puts 2.09 to 2.10 V across XMK. Open.
 - **The 1 MS/s codes at ss_cold carry the previous sample.** At ss_cold and 13 MHz every code errs against the model with the opposite sign to the step from the previous pair, by 0.2 to 0.75 % of that step (4 LSB after an 840 LSB step), which leaves 2.93 LSB after the fit. The fixed r0 delays take a much larger share of the 231 ns tracking window than of the 462 ns one, so only about five of the 7.6 time constants needed remain. This is read from the codes of `signoff sim signoff/giasplitsar.toml codes_1msps --corner ss_cold` (schematic front end, extracted array); the waveforms were not read. Shortening those delays would change the 500 kS/s front end. Open.
-- **CI time.** Of the 73 minutes of the clean-clone run of commit 95cd646, the spec rows took about 370 core-minutes on 8 cores and the trim-bus fault about 36 core-minutes on the two cores that its rerun gets. The codes benches take 25 minutes a corner each and the supply deck 30 minutes. Every model and trimsearch seed simulates sar_analog's sampling edge (72 s and 30 s a seed). Three attempts were made:
-  - A 40 ns time step in the sampling-edge deck saved 13% of its time points and none of its run time. Most of its points sit in the few nanoseconds after r0, after the drivers let go and after r3, where many devices switch at once.
-  - ngspice's KLU solver in place of Sparse (`klu` in the project's options). Two copies of the sampling-edge deck at tt, run side by side, took 75 s with KLU and 98 s without, and their top plates agreed within 1 uV. ngspice runs no .noise under KLU, so the comparator noise deck selects Sparse itself. The codes bench at tt still took 24 minutes (1434 s of ngspice, on a machine with five other runs).
-  - The supply deck reads each conversion at meters after the decoupling, so one conversion a code is enough, and takes three codes (near mid-scale, 0 and 1023) where it used to average three conversions of one. It simulates 55.5 clock periods in place of 68.5 and took 1194 s against 1255 s at tt.
-  The clean-clone run of commit c62465a, with KLU, the new supply deck and the benches listed longest first, took 4837 s: 3331 s for the spec rows and 1478 s for the faults. Under eight runs at once a model seed took about 110 s and a trimsearch seed 60 to 75 s, so KLU saved no wall time in CI. The tool started reset_conversion 44 minutes in, whatever the order of the benches, and reran the 60 trimsearch seeds of the trim-bus fault on two workers. A cheaper trimsearch seed, or a sampling-edge deck shared by the model and trimsearch of one seed, is what is left.
-  Open.
+
