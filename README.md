@@ -41,7 +41,7 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 | VREF | supply in | 1.5 V | reference, supplies the plate drivers |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
 | CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s). It must run from power-up, because until the first edge of reset the phases are unknown and can load INP and INN through the 10 kOhm resistors. It may stop only while the plates hold (EN low after a conversion, or after a reset). Without a clock the phases and the code keep their state, RST_N clears only DATA and VALID, and the reset runs its steps once the clock is back |
-| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse, with the steps of a conversion's tracking: the first closes top_reset while the drivers hold the code, then lets the drivers go and closes the sampling switches, and the next sets the code to 512, which moves only the LSB plates. The plates track while RST_N stays low. The first edge after the release samples as r3 does, and from then the plates hold with both switches open, so the bootstraps charge. A request that finds this hold keeps it, the steps run to the hold even if RST_N rises earlier, and no conversion starts or is published before the edge after it. Each step follows from the phases and the code alone, so the hold is reached from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it samples at edge 3, and EN high at edge 4 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
+| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse, with the steps of a conversion's tracking: the first closes top_reset while the drivers hold the code, then lets the drivers go and closes the sampling switches, and the next sets the code to 512, which moves only the LSB plates. The plates track while RST_N stays low. The first edge after the release samples as r3 does, and from then the plates hold with both switches open, so the bootstraps charge. A request that finds this hold tracks for one edge and samples again, the steps run to the hold even if RST_N rises earlier, and no conversion starts or is published before the edge after it. Each step follows from the phases and the code alone, so the hold is reached from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it samples at edge 3, and EN high at edge 4 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
 | EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds the plates with both switches open, so the bootstraps stay charged. Setup 5 ns and hold 0 ns to the rising edge of CLK |
 | TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
 | DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |
@@ -60,7 +60,7 @@ operating conditions.
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` of `.ci/run` on a
-clean clone of commit 62a0527. The analog front end is simulated from its schematic (kit
+clean clone of commit c4cce81. The analog front end is simulated from its schematic (kit
 transistors and MIM capacitors, with estimated wire loads outside the array), the CDAC array from
 its Magic extraction, and the logic as RTL in ngspice's d_cosim behind kit buffers, except in the
 supply bench, where it is the synthesised netlist of kit cells. The sign-off tool labels the
@@ -94,8 +94,8 @@ fixed 1.75 pF, and the SNDR tone of the model is not near Nyquist yet. Transisto
 extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at ff_hot against the model's
 60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses
 at ff, 125 C, 1.62 V and the lowest node misses at three crossings (Crossings, recorded runs).
-The run took 30.3 minutes and 146 minutes of CPU on 8 cores, over the 120 minutes that CI may
-spend (CI time, design notes).
+The run took 26.2 minutes and 122.7 minutes of CPU on 8 cores, 2.7 minutes over the 120 that CI
+may spend (CI time, design notes).
 Open findings and parts not built yet are listed in `signoff/pending` and in
 `doc/design_review.rst`.
 

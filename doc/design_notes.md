@@ -127,28 +127,28 @@ The codes of these decks are resolved by the simulator to about one code, so any
 
 ### The run
 
-`time bash .ci/run` on a clean clone of commit 62a0527 with an empty HOME, 8 cores: SIGNOFF PASS for both configurations, 230 tests passed, 1817 s (30.3 minutes) and 146 minutes of user CPU, against 30 minutes and 120 minutes. The spec stage took 1468 s and the faults 321 s. CPU by bench (`python3 bench/run_time.py` over the run folders; a shell or deck bench prints no CPU time, so its wall time is given):
+`time bash .ci/run` on a clean clone of commit c4cce81 with an empty HOME, 8 cores and nothing else running: SIGNOFF PASS for both configurations, 231 tests passed, 1571 s (26.2 minutes) and 122.7 minutes of user CPU, against 30 minutes and 120 minutes. The spec stage took 1282 s and the faults 264 s. An earlier run of commit 62a0527, with three codes decks of the option trials running beside it, took 1817 s and 146 minutes, so the CPU figure depends on what else the machine runs. CPU by bench of the clean run (`python3 bench/run_time.py` over the run folders; a shell or deck bench prints no CPU time, so its wall time is given):
 
 | Bench | Runs | Minutes | |
 |---|---|---|---|
-| codes | 3 | 40.8 | CPU |
-| codes_1msps | 3 | 37.1 | CPU |
-| model | 60 | 22.4 | CPU |
-| supply | 1 | 15.9 | wall |
-| trimsearch, trim-bus fault | 60 | 10.1 | CPU |
-| trimsearch | 60 | 9.9 | CPU |
-| dacstep | 3 | 3.9 | CPU |
-| dacstep, bit 9 driver fault | 3 | 3.7 | CPU |
-| reset_conversion | 1 | 3.6 | CPU |
-| flow | 1 | 1.5 | wall |
+| codes | 3 | 34.4 | CPU |
+| codes_1msps | 3 | 30.7 | CPU |
+| model | 60 | 18.6 | CPU |
+| supply | 1 | 16.5 | wall |
+| trimsearch | 60 | 8.6 | CPU |
+| trimsearch, trim-bus fault | 60 | 8.3 | CPU |
+| dacstep | 3 | 3.4 | CPU |
+| dacstep, bit 9 driver fault | 3 | 3.0 | CPU |
+| reset_conversion | 1 | 2.5 | CPU |
+| flow | 1 | 1.2 | wall |
 | array_steps (cdac_array) | 3 | 0.3 | CPU |
 | logic, logic_reset, logic fault | 3 | below 0.1 | wall |
 
-Under eight runs at once a codes run took 13.6 minutes of CPU against 11 alone, and a codes_1msps run 12.4 against 9.3. The converter decks now take 97 of the 146 minutes, so the budget is not met (listed as ci_time). What is left is the converter decks themselves: fewer or cheaper devices in the front end, or a bench that needs fewer simulated cycles.
+Under eight runs at once a codes run took 11.5 minutes of CPU against 11 alone. The wall time is met, and the CPU is 2.7 minutes over the budget (listed as ci_time). The converter decks take 84 of the 123 minutes, so what is left is the converter decks themselves: fewer or cheaper devices in the front end, or a bench that needs fewer simulated cycles.
 
 ### Rows before and after
 
-Before: the clean-clone run of commit c62465a (README results of that run). After: the run above. Converter rows are schematic front end with the extracted array; model rows come from the model.
+Before: the clean-clone run of commit c62465a (README results of that run). After: the run above (both runs of this section gave the same figures). Converter rows are schematic front end with the extracted array; model rows come from the model.
 
 | Row | Before | After |
 |---|---|---|
