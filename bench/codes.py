@@ -55,7 +55,8 @@ def deck(env, trim, clock_hz):
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
              *stimulus.converter(vdd, vref, clock_hz, inp, inn, stimulus.power_up_reset(clock_hz, RESET_CYCLES), trim),
              # The run ends between clock edges: an end that falls on an edge can stop ngspice.
-             f".tran 5n {frames[-1] + 1.6 * period:.12g}"]
+             stimulus.OPTIONS,
+             stimulus.transient(frames[-1] + 0.6 * period)]
     for index in range(len(PAIRS)):
         at = frames[index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]

@@ -55,7 +55,7 @@ def deck(env, clock_hz=CLOCK):
     lines = [harness.deck_head(env, "reset in the last cycle of a conversion of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
              *stimulus.converter(vdd, env["vref"], clock_hz, inp, inn, rst_n, TRIM),
-             f".tran 5n {times['end']:.12g}"]
+             stimulus.OPTIONS, stimulus.transient(times["end"])]
 
     # VALID must stay low from the cut conversion's r0 to the first conversion after reset.
     at = times["after"] + CYCLES * period + 0.5 * period

@@ -1,6 +1,10 @@
 """Bench environment: supplies, sources with their impedance, and logic inputs behind kit buffers."""
 
 EDGE = 1e-9
+# Device bypass reuses a transistor's last evaluation while its terminals move less than the Newton
+# tolerance. ngspice drops trtol to 1 for the whole circuit when it holds XSPICE devices; setting it
+# back with xtrtol moved codes by up to 2 LSB, so the converter decks leave it at 1.
+OPTIONS = ".options bypass=1 acct"
 
 
 def supplies(vdd, vref):
@@ -55,6 +59,11 @@ def power_up_reset(clock_hz, reset_cycles):
     """RST_N events: low from 5 ns across two rising edges of CLK, high again in the high phase after
     the second, so that the first conversion starts (r0) at (reset_cycles + 0.25) periods."""
     return [(0, 1), (5e-9, 0), ((reset_cycles - 1.5) / clock_hz, 1)]
+
+
+def transient(end):
+    """A .tran whose step may grow to 20 ns, which only the quiet stretches between edges reach."""
+    return f".tran 5n {end:.12g} 0 20n"
 
 
 def converter(vdd, vref, clock_hz, inp, inn, rst_n, trim):

@@ -56,7 +56,9 @@ Cload_data1 data1 0 10f
 Cload_data0 data0 0 10f
 Cload_valid valid 0 10f
 
-.tran 5n {55.5*period}
+* Device bypass and a 20 ns step ceiling, as in the other converter decks
+.options bypass=1 acct
+.tran 5n {55.5*period} 0 20n
 .meas tran vdd_1 avg i(Vsupply_meter) from={16.25*period} to={29.25*period}
 .meas tran vref_1 avg i(Vreference_meter) from={16.25*period} to={29.25*period}
 .meas tran valid_1 max v(valid) from={16.25*period} to={29.25*period}
