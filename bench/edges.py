@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.append(str(Path(__file__).resolve().parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
+import stress  # noqa: E402
 
 PARALLEL = 2                   # ngspice processes at a time
 PAIRS = [(0.75, 0.0), (0.75, 1.5), (1.5, 0.75), (0.0, 0.75)]     # (INN, INP)
@@ -18,11 +19,14 @@ CONVERSIONS = 2
 HOLD_CYCLES = 1                # drivers hold code 0 and both switches are open before the first r0
 NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(9, -1, -1)), "sp", "sn"]
 BOOTSTRAPS = {"top": "xtop.xboot", "sample_p": "xbp", "sample_n": "xbn"}
-SWITCH_TERMINALS = {"top": ["yp", "yn", "inn"], "sample_p": ["inp_s", "bp9", "bp8", "bp7", "bp6", "bp5", "sp"],
-                    "sample_n": ["inn_s", "bn9", "bn8", "bn7", "bn6", "bn5", "sn"]}
 SWITCH_GATES = {"top": "xtop.top_gate", "sample_p": "gate_p", "sample_n": "gate_n"}
-THICK_OXIDE = "g5v0d10v5"
-RATING = 1.98                  # the largest supply, across any two terminals of a 1.8 V device
+# Instance prefixes of the blocks whose largest device voltage is printed on its own
+GROUPS = {"comparator_pair_max_v": ["xdut.xcmp.xm1", "xdut.xcmp.xm2"],
+          "comparator_max_v": ["xdut.xcmp."],
+          "top_reset_max_v": ["xdut.xtop.xrp.", "xdut.xtop.xrn."],
+          "bootstrap_max_v": ["xdut.xtop.xboot.", "xdut.xbp.", "xdut.xbn."],
+          "sample_switch_max_v": ["xdut.xtbp", "xdut.xtbn", "xdut.xtsp", "xdut.xtsn"],
+          "plate_driver_max_v": ["xdut.xdp", "xdut.xdn"]}
 
 
 def ideal_code(inn, inp, vref):
@@ -72,18 +76,6 @@ def phase_events(conversions, period):
     return track, drive
 
 
-def devices(path):
-    """(name, model, drain, gate, source, body) of every MOSFET in a subcircuit file."""
-    found = []
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].upper().startswith("XM") and len(fields) >= 6 and "fet" in fields[5]:
-            found.append((fields[0].lower(), fields[5], *(node.lower() for node in fields[1:5])))
-    if not found:
-        raise harness.BenchError(f"{path}: no MOSFET found")
-    return found
-
-
 WAVES = ["yp", "yn", "xp", "inn", "inp_s", "inn_s", "rst", "sample", "msb_en", "gate_p", "xtop.top_gate",
          "bp9", "bp8", "sp", "bp4", "bp0", "bn9", "sn"]
 TOP_LEVEL = {"vdd", "inn", "inp", "vref", "0"}
@@ -94,40 +86,7 @@ def net(name):
     return name if name in TOP_LEVEL else f"xdut.{name}"
 
 
-def voltage(name):
-    return "0" if name == "0" else f"v({name})"
-
-
-def stress_lines():
-    """Control lines printing the largest voltage between any two terminals of the bootstraps' devices
-    and between each switch gate and the nets its switches connect, over the whole run."""
-    lines, core, thick = [], [], []
-    for label, instance in BOOTSTRAPS.items():
-        ports = {"in": SWITCH_TERMINALS[label][-1] if label == "top" else SWITCH_TERMINALS[label][0],
-                 "gate": SWITCH_GATES[label], "on": "rst" if label == "top" else "sample", "vdd": "vdd", "vss": "0"}
-        for name, model, *terminals in devices(harness.ROOT / "circuit/bootstrap.spice"):
-            nets = [net(ports[terminal]) if terminal in ports else f"xdut.{instance}.{terminal}" for terminal in terminals]
-            target = thick if THICK_OXIDE in model else core
-            for first, second in ((0, 1), (1, 2), (0, 2), (3, 2), (3, 0)):
-                if nets[first] == nets[second]:
-                    continue
-                vector = f"s_{label}_{name}_{first}{second}"
-                lines.append(f"let {vector} = vecmax(abs({voltage(nets[first])} - {voltage(nets[second])}))")
-                lines += [f"if {vector} > {RATING}", f'echo "above rating: {vector} $&{vector}"', "end"]
-                target.append(vector)
-        for terminal in SWITCH_TERMINALS[label]:
-            vector = f"s_{label}_switch_{terminal}"
-            lines.append(f"let {vector} = vecmax(abs(v({net(SWITCH_GATES[label])}) - v({net(terminal)})))")
-            lines += [f"if {vector} > {RATING}", f'echo "above rating: {vector} $&{vector}"', "end"]
-            core.append(vector)
-    for name, members in (("device_max_v", core), ("thick_oxide_max_v", thick)):
-        lines.append(f"let {name}_all = vector({len(members)})")
-        lines += [f"let {name}_all[{index}] = {member}" for index, member in enumerate(members)]
-        lines += [f"let {name} = vecmax({name}_all)", f'echo "{name} = $&{name}"']
-    return lines
-
-
-def deck(env, inn, inp, stress, label="edges"):
+def deck(env, inn, inp, label="edges"):
     vdd, vref = float(env["vdd"]), float(env["vref"])
     period = 1 / CLOCK
     code = ideal_code(inn, inp, vref)
@@ -142,7 +101,8 @@ def deck(env, inn, inp, stress, label="edges"):
     # Every bootstrap starts with its capacitor empty and its switch gate at ground.
     lines += [f".ic v(xdut.{instance}.{name})=0" for instance in BOOTSTRAPS.values() for name in ("top", "bottom", "pass")]
     lines += [f".ic v(xdut.{gate})=0" for gate in SWITCH_GATES.values()]
-    lines += [f".tran 0.5n {end:.12g}", ".control", "run", "set wr_singlescale", "set wr_vecnames",
+    lines += [f".tran 0.5n {end:.12g}", ".control", "run", "set filetype=binary", f"write {label}.raw",
+              "set wr_singlescale", "set wr_vecnames",
               f"wrdata {label}_waves.txt {' '.join(f'v({net(wave)})' for wave in WAVES)}"]
     for name in NODES:
         lines += [f"meas tran low_{name} min v(xdut.{name})",
@@ -151,10 +111,21 @@ def deck(env, inn, inp, stress, label="edges"):
               f"meas tran yp_error_v find v(xdut.yp) at={first - 1e-9:.12g}",
               f"meas tran inn_pin_v find v(inn) at={first - 1e-9:.12g}",
               f"meas tran inn_pin_low min v(inn)", f"meas tran inn_pin_high max v(inn)"]
-    if stress:
-        lines += stress_lines()
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def simulate(env, index):
+    """Run one pair and add its device stress, read from the run's raw file, which is then removed."""
+    label = f"edges_{index}"
+    values = harness.run(deck(env, *PAIRS[index], label), label, env["dir"])
+    folder = Path(env["dir"])
+    raw = folder / f"{label}.raw"
+    found = stress.figures(folder / f"{label}.sp", raw, groups=GROUPS)
+    raw.unlink()
+    lines = [f"{volts:.4f} V {path} {pair} ({model})" for volts, path, model, pair in found["over"]]
+    (folder / f"{label}_stress.txt").write_text(f"largest: {found['worst']}\n" + "\n".join(lines) + "\n")
+    return values | {name: value for name, value in found.items() if isinstance(value, float)}
 
 
 def extremes(values, vdd):
@@ -175,11 +146,10 @@ def main():
     vdd = float(env["vdd"])
     chosen = range(len(PAIRS)) if options.pairs == "all" else [int(index) for index in options.pairs.split(",")]
     with ThreadPoolExecutor(PARALLEL) as pool:
-        runs = {index: pool.submit(harness.run, deck(env, *PAIRS[index], True, f"edges_{index}"), f"edges_{index}",
-                                   env["dir"])
-                for index in chosen}
+        runs = {index: pool.submit(simulate, env, index) for index in chosen}
         results = {index: run.result() for index, run in runs.items()}
-    figures, lows, overs, stresses, thick = {}, [], [], [], []
+    figures, lows, overs, stresses, thick, tops = {}, [], [], [], [], []
+    groups = {name: [] for name in GROUPS}
     for index, values in results.items():
         inn, inp = PAIRS[index]
         low, over = extremes(values, vdd)
@@ -187,16 +157,21 @@ def main():
         overs.append(over)
         stresses.append(values["device_max_v"])
         thick.append(values["thick_oxide_max_v"])
+        tops.append(min(values["low_yp"], values["low_yn"]))
+        for name in GROUPS:
+            groups[name].append(values[name])
         tag = f"inn{inn:g}_inp{inp:g}".replace(".", "p")
         figures |= {f"{tag}_low_v": low, f"{tag}_over_vdd_v": over,
                     f"{tag}_boost_v": values["top_gate_boost_v"] - inn,
                     f"{tag}_yp_start_error_mv": (values["yp_error_v"] - values["inn_pin_v"]) * 1e3,
                     f"{tag}_inn_pin_low_v": values["inn_pin_low"], f"{tag}_inn_pin_high_v": values["inn_pin_high"],
-                    f"{tag}_device_max_v": values["device_max_v"]}
+                    f"{tag}_device_max_v": values["device_max_v"],
+                    f"{tag}_top_plate_low_v": min(values["low_yp"], values["low_yn"])}
         for name in NODES:
             figures |= {f"{tag}_low_{name}_v": values[f"low_{name}"], f"{tag}_high_{name}_v": values[f"high_{name}"]}
     figures = {"node_low_v": min(lows), "node_over_vdd_v": max(overs), "device_max_v": max(stresses),
-               "thick_oxide_max_v": max(thick)} | figures
+               "thick_oxide_max_v": max(thick), "top_plate_low_v": min(tops),
+               "top_plate_margin_v": min(tops) - (vdd - stress.RATING)} | {name: max(group) for name, group in groups.items()} | figures
     harness.report(figures)
 
 

@@ -67,19 +67,3 @@ def test_extremes_refuse_a_missing_node():
     del values["high_yn"]
     with pytest.raises(harness.BenchError, match="yn"):
         edges.extremes(values, 1.8)
-
-
-# DEVICE LIST
-
-def test_devices_reads_terminals_and_model(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell a b vdd vss\nXM1 a b vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15\n"
-                    "+ ad=0.29\nXC1 a b sky130_fd_pr__cap_mim_m3_1 W=4 L=4\n.ends\n")
-    assert edges.devices(path) == [("xm1", "sky130_fd_pr__nfet_01v8", "a", "b", "vss", "vss")]
-
-
-def test_devices_refuses_a_cell_without_transistors(tmp_path):
-    path = tmp_path / "cell.spice"
-    path.write_text(".subckt cell a b\nXC1 a b sky130_fd_pr__cap_mim_m3_1 W=4 L=4\n.ends\n")
-    with pytest.raises(harness.BenchError, match="no MOSFET"):
-        edges.devices(path)
