@@ -23,7 +23,7 @@ PAIRS = ((1.5, 250, +1), (0.0, 960, +1), (0.75, 120, -1), (0.4, 900, -1),
          (0.75, 450, -1), (0.4, 1000, -1), (0.0, 600, +1), (1.5, 60, +1))
 QUARTER = 0.25
 START = (1.5, 0.8)             # INN and INP before the first conversion, far from its pair
-RESET_CYCLES = 3
+RESET_CYCLES = stimulus.RESET_CYCLES
 CYCLES = 13
 NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(10)), "sp", "sn",
          *(f"t{side}{bit}" for side in "pn" for bit in range(4))]
@@ -53,10 +53,12 @@ def deck(env, trim, clock_hz):
     inn = [(0, START[0])] + [(frames[index] + 2e-9, level) for index, level in enumerate(inn_levels)]
     lines = [harness.deck_head(env, "eight DC conversions of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
-             *stimulus.converter(vdd, vref, clock_hz, inp, inn, stimulus.power_up_reset(clock_hz, RESET_CYCLES), trim),
+             *stimulus.converter(vdd, vref, clock_hz, inp, inn, stimulus.power_up_reset(clock_hz), trim),
              # The run ends between clock edges: an end that falls on an edge can stop ngspice.
              stimulus.OPTIONS,
-             stimulus.transient(frames[-1] + 0.6 * period)]
+             # A 20 ns step ceiling moved the first code at tt by one (250 to 249), so this bench,
+             # whose codes are the converter's figures, keeps the 5 ns ceiling.
+             stimulus.transient(frames[-1] + 0.6 * period, ceiling=None)]
     for index in range(len(PAIRS)):
         at = frames[index + 1] + 0.5 * period
         lines += [f".meas tran valid_{index} find v(valid) at={at:.12g}"]

@@ -15,7 +15,7 @@ PARALLEL = 2                   # ngspice processes at a time
 PAIRS = [(0.75, 0.0), (0.75, 1.5), (1.5, 0.75), (0.0, 0.75)]     # (INN, INP)
 CLOCK = 6.5e6
 TRACK_CYCLES, CYCLES = 3, 13
-CONVERSIONS = 2
+CONVERSIONS = 1                # then the r0 and first trial of the next, after a whole conversion
 HOLD_CYCLES = 1                # drivers hold code 0 and both switches are open before the first r0
 NODES = ["yp", "yn", *(f"b{side}{bit}" for side in "pn" for bit in range(9, -1, -1)), "sp", "sn"]
 BOOTSTRAPS = {"top": "xtop.xboot", "sample_p": "xbp", "sample_n": "xbn"}
@@ -123,8 +123,7 @@ def simulate(env, index):
     raw = folder / f"{label}.raw"
     found = stress.figures(folder / f"{label}.sp", raw, groups=GROUPS)
     raw.unlink()
-    lines = [f"{volts:.4f} V {path} {pair} ({model})" for volts, path, model, pair in found["over"]]
-    (folder / f"{label}_stress.txt").write_text(f"largest: {found['worst']}\n" + "\n".join(lines) + "\n")
+    (folder / f"{label}_stress.txt").write_text(stress.report_lines(found))
     return values | {name: value for name, value in found.items() if isinstance(value, float)}
 
 
@@ -149,7 +148,7 @@ def main():
         runs = {index: pool.submit(simulate, env, index) for index in chosen}
         results = {index: run.result() for index, run in runs.items()}
     figures, lows, overs, stresses, thick, tops = {}, [], [], [], [], []
-    groups = {name: [] for name in GROUPS}
+    groups = {name: [] for name in [*GROUPS, "own_device_max_v", "kit_cell_max_v", "kit_cell_peak_v"]}
     for index, values in results.items():
         inn, inp = PAIRS[index]
         low, over = extremes(values, vdd)
@@ -158,7 +157,7 @@ def main():
         stresses.append(values["device_max_v"])
         thick.append(values["thick_oxide_max_v"])
         tops.append(min(values["low_yp"], values["low_yn"]))
-        for name in GROUPS:
+        for name in groups:
             groups[name].append(values[name])
         tag = f"inn{inn:g}_inp{inp:g}".replace(".", "p")
         figures |= {f"{tag}_low_v": low, f"{tag}_over_vdd_v": over,

@@ -15,7 +15,7 @@ from model.converter import lsb_volts  # noqa: E402
 
 CLOCK = 6.5e6
 CYCLES = 13
-RESET_CYCLES = 3               # power-up reset, as in the codes bench
+RESET_CYCLES = stimulus.RESET_CYCLES  # power-up reset, as in the codes bench
 TRIM = 8                       # the nominal trim code
 # Code 1023 at INN = 0 took YP to -0.6 V when reset cleared the code while the top plates floated.
 BEFORE = (0.0, 1023)           # (INN, code) of the conversion that reset cuts
@@ -32,8 +32,9 @@ def timeline(period):
     reset_fall = first + (CYCLES - 1 + RESET_AT) * period
     cut_end = first + CYCLES * period                        # r0 at which the cut conversion would end
     reset_rise = cut_end + (RESET_EDGES - 0.75) * period      # in the high phase, clear of both edges
-    # The edge after the last one in reset takes the reset hold, so the conversion starts one later.
-    after = cut_end + (RESET_EDGES + 1) * period
+    # The edge after the last one in reset samples and the silent conversion follows, so the
+    # conversion starts that many edges later.
+    after = cut_end + (RESET_EDGES + 1 + stimulus.SILENT_CYCLES) * period
     return {"first": first, "reset_fall": reset_fall, "cut_end": cut_end, "reset_rise": reset_rise,
             "after": after, "end": after + CYCLES * period + 0.6 * period}
 
@@ -51,7 +52,7 @@ def deck(env, clock_hz=CLOCK):
     (inn_before, inp_before), (inn_after, inp_after) = mid_code(BEFORE, env["vref"]), mid_code(AFTER, env["vref"])
     inp = [(0, inp_before), (times["after"] + 2e-9, inp_after)]
     inn = [(0, inn_before), (times["after"] + 2e-9, inn_after)]
-    rst_n = [*stimulus.power_up_reset(clock_hz, RESET_CYCLES), (times["reset_fall"], 0), (times["reset_rise"], 1)]
+    rst_n = [*stimulus.power_up_reset(clock_hz), (times["reset_fall"], 0), (times["reset_rise"], 1)]
     lines = [harness.deck_head(env, "reset in the last cycle of a conversion of the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',
              *stimulus.converter(vdd, env["vref"], clock_hz, inp, inn, rst_n, TRIM),

@@ -46,7 +46,7 @@ def deck(env, trim, points, cycles, clock_hz):
     frequency, amplitude = tone(points, cycles, clock_hz, vref)
     start = (converter_bench.RESET_CYCLES + 0.25) * period
     frames = [start + index * converter_bench.CYCLES * period for index in range(WARM_UP + points + 1)]
-    rst_n = stimulus.power_up_reset(clock_hz, converter_bench.RESET_CYCLES)
+    rst_n = stimulus.power_up_reset(clock_hz)
     inp = [f"Vinp_source inp_source 0 SIN({INN} {amplitude:.9g} {frequency:.12g} 0 0 0)", "Rinp_source inp_source inp 1k"]
     lines = [harness.deck_head(env, "coherent sine on the whole converter"),
              f'.include "{harness.ROOT}/circuit/giasplitsar.spice"',

@@ -55,28 +55,36 @@ def analog_block(vdd, track, drive, dac, trim):
                     + " trim3 trim2 trim1 trim0 comp sar_analog", "Ccomp comp 0 10f", ""]
 
 
-def power_up_reset(clock_hz, reset_cycles):
+# The power-up reset: RST_N is low across the first two rising edges of CLK (0.25 and 1.25 periods),
+# the third samples, the silent conversion that ends every reset decides at the next nine, and the
+# first conversion starts (r0) at the thirteenth, RESET_CYCLES + 0.25 periods from the start.
+SILENT_CYCLES = 9
+RESET_CYCLES = 3 + SILENT_CYCLES
+
+
+def power_up_reset(clock_hz):
     """RST_N events: low from 5 ns across two rising edges of CLK, high again in the high phase after
-    the second, so that the first conversion starts (r0) at (reset_cycles + 0.25) periods."""
-    return [(0, 1), (5e-9, 0), ((reset_cycles - 1.5) / clock_hz, 1)]
+    the second."""
+    return [(0, 1), (5e-9, 0), (1.5 / clock_hz, 1)]
 
 
-def transient(end):
-    """A .tran whose step may grow to 20 ns, which only the quiet stretches between edges reach."""
-    return f".tran 5n {end:.12g} 0 20n"
+def transient(end, ceiling=20e-9):
+    """A .tran whose step may grow to ceiling, which only the quiet stretches between edges reach.
+    Without a ceiling ngspice holds the step to the 5 ns output step."""
+    return f".tran 5n {end:.12g}" + (f" 0 {ceiling:.12g}" if ceiling else "")
 
 
-def converter(vdd, vref, clock_hz, inp, inn, rst_n, trim):
+def converter(vdd, vref, clock_hz, inp, inn, rst_n, trim, en=((0, 1),)):
     """giasplitsar as Xdut with its supplies, INP and INN through their source impedance, the clock,
-    RST_N, EN high, a static trim code and 10 fF on every output. inp and inn are source lines or
-    PWL events; rst_n is a list of (time, level) events."""
+    RST_N, EN (high unless given), a static trim code and 10 fF on every output. inp and inn are
+    source lines or PWL events; rst_n and en are lists of (time, level) events."""
     period = 1 / clock_hz
     sources = []
     for name, given, ohms in (("inp", inp, "1k"), ("inn", inn, "2k")):
         sources += given if isinstance(given[0], str) else analog(name, given, ohms)
     lines = [*supplies(vdd, vref), *sources, *clock("clk", clock_hz, vdd, 0.25 * period),
              # d_cosim sees no event at time 0, so reset falls after the start
-             *logic("rst_n", rst_n, vdd), *logic("en", [(0, 1)], vdd)]
+             *logic("rst_n", rst_n, vdd), *logic("en", list(en), vdd)]
     for bit in range(4):
         lines += logic(f"trim{bit}", [(0, trim >> bit & 1)], vdd)
     data = " ".join(f"data{bit}" for bit in range(9, -1, -1))

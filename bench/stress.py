@@ -4,6 +4,10 @@ and drain to source over a transient, read from the run's binary raw file.
 The deck is flattened from its own text and the files it includes, so every device of the block,
 in the project's circuits and in the kit's cells alike, is found under the name that ngspice gives
 its nets. A 1.8 V device is rated at the largest supply; the thick-oxide devices are reported apart.
+The project's own devices are taken at every instant. Inside the kit's standard cells an internal
+node kicks past the rails for up to about 0.4 ns at each edge (the Miller charge of the cell's own
+devices), so those are taken as the largest voltage held for KIT_HOLD, and their peak is printed
+beside it.
 """
 
 import re
@@ -15,6 +19,8 @@ RATING = 1.98                     # the largest supply, across any two terminals
 CORE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 THICK = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2))      # terminals d g s b of the kit's devices
+KIT_CELL = "sky130_fd_sc_"
+KIT_HOLD = 1e-9
 
 
 class StressError(RuntimeError):
@@ -54,8 +60,9 @@ def _instance(fields):
 
 
 def flatten(deck, top):
-    """[(path, model, drain, gate, source)] of every kit MOSFET under the instance named top of deck
-    (for example 'xdut'), with nets named as ngspice names them."""
+    """[(path, model, drain, gate, source, cell)] of every kit MOSFET under the instance named top of
+    deck (for example 'xdut'), with nets named as ngspice names them; cell is the subcircuit that
+    holds the device."""
     lines = _lines(deck, set())
     subckts, current, body = {}, None, []
     top_line = None
@@ -95,7 +102,7 @@ def flatten(deck, top):
             nodes, model = _instance(fields)
             path = f"{prefix}.{fields[0].lower()}"
             if CORE.match(model) or THICK.match(model):
-                devices.append((path, model, *(net(node) for node in nodes[:3])))
+                devices.append((path, model, *(net(node) for node in nodes[:3]), name))
             elif model in subckts:
                 walk(model, [net(node) for node in nodes], path)
             elif model.startswith("sky130_fd_pr__"):
@@ -146,9 +153,40 @@ def read_raw(path):
     return vectors
 
 
-def stress(devices, vectors):
-    """[(volts, path, model, pair)] of every device's largest terminal voltage, largest first."""
-    zero = np.zeros_like(next(iter(vectors.values())))
+def held(time, across, spans, hold=KIT_HOLD):
+    """The largest level that across stays at or above for hold seconds inside the spans."""
+    best = 0.0
+    step = hold / 20
+    for start, stop in spans:
+        if stop - start < hold:
+            continue
+        grid = np.arange(start, stop, step)
+        level = np.interp(grid, time, across)
+        best = max(best, float(np.lib.stride_tricks.sliding_window_view(level, 21).min(axis=1).max()))
+    return best
+
+
+def stress(devices, vectors, windows=None):
+    """{window: [(volts, seconds above the rating, path, model, pair, figure, kit)]} of every device's
+    largest terminal voltage in each window, largest figure first. The figure is the voltage itself
+    for the project's devices and the largest held for KIT_HOLD in a kit cell (computed where the
+    peak passes the rating, and the peak elsewhere, which bounds it). windows maps a name to a list
+    of (start, stop) times; without it the whole run is one window, "all". kit marks a device of a
+    kit cell."""
+    time = vectors.get("time")
+    if time is None:
+        raise StressError("the raw file has no time vector")
+    zero = np.zeros_like(time)
+    step = np.diff(time, append=time[-1])
+    windows = windows or {"all": [(time[0], time[-1])]}
+    masks = {}
+    for name, spans in windows.items():
+        mask = np.zeros(time.shape, bool)
+        for start, stop in spans:
+            mask |= (time >= start) & (time <= stop)
+        if not mask.any():
+            raise StressError(f"window {name} holds no time point")
+        masks[name] = mask
 
     def wave(node):
         if node == "0":
@@ -157,26 +195,55 @@ def stress(devices, vectors):
             raise StressError(f"no vector for net {node}")
         return vectors[node]
 
-    rows = []
-    for path, model, *terminals in devices:
-        waves = [wave(node) for node in terminals]
+    rows = {name: [] for name in masks}
+    for path, model, drain, gate, source, cell in devices:
+        waves = [wave(node) for node in (drain, gate, source)]
         for pair, first, second in PAIRS:
-            rows.append((float(np.max(np.abs(waves[first] - waves[second]))), path, model, pair))
-    return sorted(rows, reverse=True)
+            across = np.abs(waves[first] - waves[second])
+            above = across > RATING
+            for name, mask in masks.items():
+                peak = float(np.max(across[mask]))
+                kit = cell.startswith(KIT_CELL)
+                figure = held(time, across, windows[name]) if kit and peak > RATING else peak
+                rows[name].append((peak, float(np.sum(step[mask & above])), path, model, pair, figure, kit))
+    return {name: sorted(found, key=lambda row: row[5], reverse=True) for name, found in rows.items()}
+
+
+def summary(rows, groups=None):
+    """device_max_v, the largest figure of a 1.8 V device (its voltage, held for KIT_HOLD in a kit
+    cell), and where it is taken; the project's devices and the kit cells' peaks apart; the longest
+    time that a device over the rating spends above it; the thick-oxide devices; and the largest
+    figure in each named group of instance prefixes."""
+    core = [row for row in rows if CORE.match(row[3])]
+    thick = [row for row in rows if THICK.match(row[3])]
+    own = [row for row in core if not row[6]]
+    kit = [row for row in core if row[6]]
+    over = [row for row in core if row[5] > RATING]
+    result = {"device_max_v": core[0][5], "worst": f"{core[0][2]} {core[0][4]}",
+              "own_device_max_v": max((row[0] for row in own), default=0.0),
+              "kit_cell_max_v": max((row[5] for row in kit), default=0.0),
+              "kit_cell_peak_v": max((row[0] for row in kit), default=0.0),
+              "above_rating_s": max((row[1] for row in over), default=0.0),
+              "over": over + [row for row in kit if row[0] > RATING and row[5] <= RATING],
+              "thick_oxide_max_v": max((row[0] for row in thick), default=0.0)}
+    for name, prefixes in (groups or {}).items():
+        members = [row for row in core if any(row[2].startswith(prefix) for prefix in prefixes)]
+        if not members:
+            raise StressError(f"group {name}: no device under {prefixes}")
+        result[name] = members[0][5]
+    return result
 
 
 def figures(deck, raw, top="xdut", groups=None):
-    """Figures of a run: the largest voltage on a 1.8 V device and on a thick-oxide one, the
-    device and pair where each is taken, and the largest in each named group of instance prefixes."""
-    rows = stress(flatten(deck, top), read_raw(raw))
-    core = [row for row in rows if CORE.match(row[2])]
-    thick = [row for row in rows if THICK.match(row[2])]
-    result = {"device_max_v": core[0][0], "worst": f"{core[0][1]} {core[0][3]}",
-              "over": [row for row in core if row[0] > RATING]}
-    result["thick_oxide_max_v"] = thick[0][0] if thick else 0.0
-    for name, prefixes in (groups or {}).items():
-        members = [row for row in core if any(row[1].startswith(prefix) for prefix in prefixes)]
-        if not members:
-            raise StressError(f"group {name}: no device under {prefixes}")
-        result[name] = members[0][0]
-    return result
+    """summary() of the whole run of deck, read from its raw file."""
+    return summary(stress(flatten(deck, top), read_raw(raw))["all"], groups)
+
+
+def report_lines(found):
+    """Text lines naming the worst device and every device above the rating: the project's at any
+    instant, a kit cell's held for KIT_HOLD, and a kit cell's that only peaks above it."""
+    lines = [f"largest: {found['worst']}"]
+    for peak, seconds, path, model, pair, figure, kit in found["over"]:
+        held_text = f", held {figure:.4f} V for {KIT_HOLD * 1e9:g} ns" if kit else ""
+        lines.append(f"{peak:.4f} V for {seconds * 1e9:.2f} ns{held_text} {path} {pair} ({model})")
+    return "\n".join(lines) + "\n"

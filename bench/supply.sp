@@ -17,12 +17,12 @@ Creference vref_bus 0 100n
 Vreference_meter vref vref_bus 0
 
 * INPUTS
-* Conversion n starts at r0 = (3.25 + 13 n) periods. The first one settles the bootstraps, and
-* the next three take a code near mid-scale at INN = 1.5 V, code 0 at INN = 0.75 V and code
-* 1023 at INN = 0, whose reference charge differs.
-Vinp_source inp_source 0 PWL(0 1.38 {29.25*period+2n} 1.38 {29.25*period+3n} 0 {42.25*period+2n} 0 {42.25*period+3n} 0.75)
+* Conversion n starts at r0 = (12.25 + 13 n) periods, after the silent conversion that ends the
+* power-up reset and settles the bootstraps. The first three take a code near mid-scale at
+* INN = 1.5 V, code 0 at INN = 0.75 V and code 1023 at INN = 0, whose reference charge differs.
+Vinp_source inp_source 0 PWL(0 1.38 {25.25*period+2n} 1.38 {25.25*period+3n} 0 {38.25*period+2n} 0 {38.25*period+3n} 0.75)
 Rinp_source inp_source inp 1k
-Vinn_source inn_source 0 PWL(0 1.5 {29.25*period+2n} 1.5 {29.25*period+3n} 0.75 {42.25*period+2n} 0.75 {42.25*period+3n} 0)
+Vinn_source inn_source 0 PWL(0 1.5 {25.25*period+2n} 1.5 {25.25*period+3n} 0.75 {38.25*period+2n} 0.75 {38.25*period+3n} 0)
 Rinn_source inn_source inn 2k
 Vclk_source clk_source 0 PULSE(0 {vdd} {0.25*period} 1n 1n {period/2-1n} {period})
 Xclk_buffer clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
@@ -58,18 +58,18 @@ Cload_valid valid 0 10f
 
 * Device bypass and a 20 ns step ceiling, as in the other converter decks
 .options bypass=1 acct
-.tran 5n {55.5*period} 0 20n
-.meas tran vdd_1 avg i(Vsupply_meter) from={16.25*period} to={29.25*period}
-.meas tran vref_1 avg i(Vreference_meter) from={16.25*period} to={29.25*period}
-.meas tran valid_1 max v(valid) from={16.25*period} to={29.25*period}
+.tran 5n {51.5*period} 0 20n
+.meas tran vdd_1 avg i(Vsupply_meter) from={12.25*period} to={25.25*period}
+.meas tran vref_1 avg i(Vreference_meter) from={12.25*period} to={25.25*period}
+.meas tran valid_1 max v(valid) from={12.25*period} to={25.25*period}
 .meas tran current_1_ua param='-(vdd_1+vref_1)*1e6'
-.meas tran vdd_2 avg i(Vsupply_meter) from={29.25*period} to={42.25*period}
-.meas tran vref_2 avg i(Vreference_meter) from={29.25*period} to={42.25*period}
-.meas tran valid_2 max v(valid) from={29.25*period} to={42.25*period}
+.meas tran vdd_2 avg i(Vsupply_meter) from={25.25*period} to={38.25*period}
+.meas tran vref_2 avg i(Vreference_meter) from={25.25*period} to={38.25*period}
+.meas tran valid_2 max v(valid) from={25.25*period} to={38.25*period}
 .meas tran current_2_ua param='-(vdd_2+vref_2)*1e6'
-.meas tran vdd_3 avg i(Vsupply_meter) from={42.25*period} to={55.25*period}
-.meas tran vref_3 avg i(Vreference_meter) from={42.25*period} to={55.25*period}
-.meas tran valid_3 max v(valid) from={42.25*period} to={55.25*period}
+.meas tran vdd_3 avg i(Vsupply_meter) from={38.25*period} to={51.25*period}
+.meas tran vref_3 avg i(Vreference_meter) from={38.25*period} to={51.25*period}
+.meas tran valid_3 max v(valid) from={38.25*period} to={51.25*period}
 .meas tran current_3_ua param='-(vdd_3+vref_3)*1e6'
 .meas tran vdd_ua param='-min(min(vdd_1,vdd_2),vdd_3)*1e6'
 .meas tran vref_ua param='-min(min(vref_1,vref_2),vref_3)*1e6'

@@ -5,9 +5,17 @@
 XMT tail clk vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1
 + ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0
 * low Vt for a 0.68 V common mode at ss, 1.62 V, -40 C; 8/0.3 gives gm/Id near 20 at 12 uA, for noise
-XM1 a_p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
+XM1 d_p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XM2 a_n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
+XM2 d_n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+* Cascodes with their gates at VDD keep the pair's drains a threshold below the precharged a_p, a_n,
+* because the top plates sit at INN, down to ground, while the comparator precharges: without them
+* the pair saw VDD less the top plate from gate to drain. Low Vt and 8/0.15 leave the pair 0.4 V
+* at ss, -40 C, 1.62 V and add little capacitance to a_p, a_n.
+XM11 a_p vdd d_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
++ ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
+XM12 a_n vdd d_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 * 34 fF on each integration node sets the integration noise near 0.2 mV rms at 27 C
 XC1 a_p vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -70,5 +78,12 @@ XML7 q_b r_b x_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
 XML8 x_n q vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
+* Minimum pull-ups hold each stack node at VDD while its lower device is off. Left floating, the
+* node was kicked below ground as q_b or q fell and held there for hundreds of nanoseconds, which
+* put 2.01 V across the upper device at 1.8 V.
+XML9 x_p q_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
+XML10 x_n q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 
 .ends comparator

@@ -28,20 +28,20 @@ module sar_ctrl (
   logic       deciding_late;  // deciding, half a cycle later
   logic       reset_pending;  // RST_N low since the last rising edge
   logic       reset_taken;    // RST_N low at the last rising edge
-  logic       reset_running;  // a reset has started and not reached its hold
+  logic       reset_running;  // a reset has started and not sampled yet
+  logic       silent;         // the conversion that ends a reset, which publishes nothing
   logic       reset_request;  // RST_N low, or a pulse since the last edge
   logic       resetting;      // this edge runs a reset step
   logic       tracking;       // top_reset and the sampling switches closed, drivers off
-  logic       holding;        // both switches open, drivers on the first trial code
   (* keep *)
-  logic       sampling;       // this reset edge samples, or keeps the hold
+  logic       sampling;       // this reset edge samples
 
   // RESET REQUEST
   // A pulse of RST_N that ends between two edges is kept in reset_pending,
   // and the next edge takes it as a reset. Its set is the only asynchronous
   // one besides the output register, and it reaches the phases and the code
   // through their D inputs alone. Once a reset has started, it runs until
-  // the hold whether RST_N is still low or not.
+  // it samples whether RST_N is still low or not.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)
       reset_pending <= 1'b1;
@@ -52,12 +52,11 @@ module sar_ctrl (
   assign reset_request = !rst_n || (reset_pending && !reset_taken);
   assign resetting     = reset_request || reset_running;
   assign tracking      = top_rst && track && !drive;
-  assign holding       = !top_rst && !track && drive && dac == FirstCode;
 
   // The request gates the decision in a cell of its own, so that at the first
   // edge of a power-up reset the gate netlist sees it alone and the phases
   // become known.
-  assign sampling      = !reset_request && (holding || (tracking && dac == FirstCode));
+  assign sampling      = !reset_request && tracking && dac == FirstCode;
 
   // NEXT STATE
   // Reset is synchronous, so that no plate moves between clock edges. Each
@@ -69,7 +68,11 @@ module sar_ctrl (
   //   CLEAR   as at r1: the code goes to the first trial code, which moves
   //           only the LSB plates, under top_reset
   //   SAMPLE  as at r3, once the request is over: both switches open and the
-  //           drivers take the first trial code, which is the hold
+  //           drivers take the first trial code
+  // A silent conversion follows, which decides every bit as r4 to r12 do and
+  // publishes nothing, and the plates then hold its code as after any
+  // conversion. Holding the first trial instead kept an over-range pair's
+  // excursion (YP at -0.68 V or 2.18 V) for as long as the hold lasted.
   // The plates track while the request lasts, so the phases at its first edge
   // follow from RST_N alone and are known in a gate simulation too. Every
   // step moves the plates as a conversion does: a code step under a closed
@@ -81,6 +84,7 @@ module sar_ctrl (
   logic       top_rst_next;
   logic       drive_next;
   logic       running_next;
+  logic       silent_next;
   logic [9:0] trial;
   logic [9:0] dac_next;
 
@@ -90,17 +94,22 @@ module sar_ctrl (
       cycle_next    = 4'd0;
       tracking_next = 1'b1;     // TRACK or CLEAR
       running_next  = 1'b1;
+      silent_next   = 1'b1;
       if (sampling) begin
-        tracking_next = 1'b0;   // SAMPLE, or the hold kept
+        busy_next     = 1'b1;   // SAMPLE, and the silent conversion from r4
+        cycle_next    = FirstTrial;
+        tracking_next = 1'b0;
         running_next  = 1'b0;
       end
       track_next    = tracking_next;
       top_rst_next  = tracking_next;
       drive_next    = !tracking_next;
     end else begin
+      silent_next = silent;
       if (!busy || cycle == LastCycle) begin
-        busy_next  = en;
-        cycle_next = 4'd0;
+        busy_next   = en;
+        cycle_next  = 4'd0;
+        silent_next = 1'b0;
       end else begin
         busy_next  = 1'b1;
         cycle_next = cycle + 4'd1;
@@ -121,8 +130,8 @@ module sar_ctrl (
 
   always_comb begin
     // In reset the code holds until the plates track (TRACK) and then takes
-    // the first trial code (CLEAR), which SAMPLE and the hold find there
-    // already. It is set without a compare, so that an unknown code in a gate
+    // the first trial code (CLEAR), which SAMPLE finds there already. It is
+    // set without a compare, so that an unknown code in a gate
     // simulation does not stay unknown. In a conversion the whole code holds
     // for the first cycle of tracking, while top_reset takes X to ground, and
     // the MSB bits hold to the end of tracking, while their drivers let go.
@@ -149,6 +158,7 @@ module sar_ctrl (
   always_ff @(posedge clk) begin
     reset_taken   <= !rst_n;
     reset_running <= running_next;
+    silent        <= silent_next;
     busy          <= busy_next;
     cycle         <= cycle_next;
     finishing     <= busy_next && cycle_next == LastCycle;
@@ -182,8 +192,8 @@ module sar_ctrl (
       data  <= '0;
       valid <= 1'b0;
     end else begin
-      valid <= finishing && !reset_request;
-      if (finishing && !reset_request)
+      valid <= finishing && !silent && !reset_request;
+      if (finishing && !silent && !reset_request)
         data <= {dac[9:1], comp};
     end
   end

@@ -49,14 +49,15 @@ def test_pwl_skips_a_step_to_the_same_level():
 @pytest.mark.parametrize("clock_hz", [6.5e6, 13e6])
 def test_power_up_reset_spans_two_rising_edges(clock_hz):
     period = 1 / clock_hz
-    (_, high), (fall, low), (rise, released) = stimulus.power_up_reset(clock_hz, codes.RESET_CYCLES)
+    (_, high), (fall, low), (rise, released) = stimulus.power_up_reset(clock_hz)
     assert (high, low, released) == (1, 0, 1) and fall == pytest.approx(5e-9)
-    edges = (np.arange(10) + 0.25) * period
+    edges = (np.arange(20) + 0.25) * period
     inside = edges[(edges > fall) & (edges < rise)]
     assert len(inside) == 2
-    # Released in the high phase after the second edge; the third takes the reset hold and the fourth is r0.
+    # Released in the high phase after the second edge; the third samples, the silent conversion
+    # decides at the next nine and the thirteenth is r0.
     assert rise - inside[-1] == pytest.approx(0.25 * period)
-    assert edges[3] == pytest.approx((codes.RESET_CYCLES + 0.25) * period)
+    assert edges[12] == pytest.approx((codes.RESET_CYCLES + 0.25) * period)
 
 
 def test_supply_deck_releases_reset_after_two_edges():

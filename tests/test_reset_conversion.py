@@ -7,6 +7,7 @@ import pytest
 sys.path.append(str(Path(__file__).resolve().parents[1] / "bench"))
 import harness  # noqa: E402
 import reset_conversion as bench  # noqa: E402
+import stimulus  # noqa: E402
 from model.converter import lsb_volts  # noqa: E402
 
 ENV = {"corner": "tt", "vdd": "1.8", "temp": "27", "dir": "/tmp", "header": "header.spice",
@@ -83,8 +84,8 @@ def test_reset_falls_in_cycle_12_and_spans_two_edges():
     edges = [times["cut_end"] + index * PERIOD for index in range(10)]
     inside = [edge for edge in edges if times["reset_fall"] < edge < times["reset_rise"]]
     assert len(inside) == bench.RESET_EDGES == 2
-    # One edge for the reset hold, then r0 of the conversion after reset
-    assert times["after"] == pytest.approx(inside[-1] + 2 * PERIOD)
+    # One edge samples and nine run the silent conversion, then r0 of the conversion after reset
+    assert times["after"] == pytest.approx(inside[-1] + (2 + stimulus.SILENT_CYCLES) * PERIOD)
 
 
 def test_deck_watches_every_plate_from_the_reset_on():

@@ -9,6 +9,8 @@ module sar_ctrl_reset_tb;
   localparam real Hold       = 0.1;   // 0 ns, moved off the edge to avoid a race in the RTL
 
   localparam logic [9:0] FirstCode = 10'b10_0000_0000;
+  localparam logic [9:0] HeldCode  = 10'd601;  // left by a conversion of comp's input (600)
+  localparam int SilentEdges = 9;               // r4 to r12 of the silent conversion after SAMPLE
 
   // DUT
   logic       clk = 1'b0, rst_n, en = 1'b0, comp = 1'b0;
@@ -77,8 +79,9 @@ module sar_ctrl_reset_tb;
 
   // RESET REQUESTS
   // An edge takes a reset if RST_N is low at it or fell since the last edge.
-  // edges_since_request is 0 after such an edge, and a reset sequence ends
-  // at the latest two edges after the last one (TRACK, CLEAR, SAMPLE).
+  // edges_since_request is 0 after such an edge, and a reset sequence samples
+  // at the latest two edges after the last one (TRACK, CLEAR, SAMPLE). The
+  // silent conversion that follows moves the code as any conversion does.
   logic   fell_since_edge = 1'b0;
   integer edges_since_request = 1000;
 
@@ -104,8 +107,11 @@ module sar_ctrl_reset_tb;
   // may move the code while top_reset was open before it, nor switch a
   // sampling switch or the drivers unless top_reset is closed after it or the
   // edge ends tracking on the first trial code.
+  // sampled is set at the SAMPLE edge of a reset, after which the silent
+  // conversion moves the code as any conversion does.
   logic       top_rst_before, track_before, drive_before;
   logic [9:0] dac_before;
+  logic       sampled = 1'b0;
 
   always @(posedge clk) begin
     top_rst_before = top_rst;
@@ -113,6 +119,8 @@ module sar_ctrl_reset_tb;
     drive_before = drive;
     dac_before = dac;
     #(Settle);
+    if (edges_since_request == 0)
+      sampled = 1'b0;
     if (checking && top_rst_before === 1'b1 && top_rst === 1'b0) begin
       if (track_before === 1'b1)
         check(dac_before[4:0] === 5'b0 && dac[4:0] === 5'b0,
@@ -121,13 +129,15 @@ module sar_ctrl_reset_tb;
         check(dac_before === FirstCode && dac === FirstCode,
               $sformatf("top_reset opened in a reset as the code went from %b to %b", dac_before, dac));
     end
-    if (checking && edges_since_request <= 2 && top_rst_before !== 1'b1)
+    if (checking && edges_since_request <= 2 && top_rst_before !== 1'b1 && !sampled)
       check(dac === dac_before,
             $sformatf("the code went from %b to %b at a reset edge with top_reset open", dac_before, dac));
     if (checking && edges_since_request <= 2 && (track !== track_before || drive !== drive_before))
       check(top_rst === 1'b1 || (top_rst_before === 1'b1 && track_before === 1'b1 && dac_before === FirstCode),
             $sformatf("track %b to %b, drive %b to %b at a reset edge, and top_reset open after it",
                       track_before, track, drive_before, drive));
+    if (edges_since_request <= 2 && top_rst_before === 1'b1 && track_before === 1'b1 && top_rst === 1'b0)
+      sampled = 1'b1;
   end
 
   // No code may be published between a reset and the next conversion.
@@ -135,10 +145,18 @@ module sar_ctrl_reset_tb;
 
   always @(posedge valid) if (checking) published_in_case = 1'b1;
 
-  // The idle hold: both switches open, the drivers on the first trial code.
+  // The idle hold: both switches open, the drivers on the code of the last
+  // conversion, which after a reset is the silent one.
   task automatic check_hold(input string where);
-    check(track === 1'b0 && top_rst === 1'b0 && drive === 1'b1 && dac === FirstCode,
+    check(track === 1'b0 && top_rst === 1'b0 && drive === 1'b1 && dac === HeldCode,
           $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected the idle hold",
+                    where, track, top_rst, drive, dac));
+  endtask
+
+  // SAMPLE: both switches open, the drivers on the first trial code.
+  task automatic check_sample(input string where);
+    check(track === 1'b0 && top_rst === 1'b0 && drive === 1'b1 && dac === FirstCode,
+          $sformatf("%s: track %b, top_rst %b, drive %b, dac %b, expected SAMPLE",
                     where, track, top_rst, drive, dac));
   endtask
 
@@ -205,15 +223,18 @@ module sar_ctrl_reset_tb;
   // The state is forced at time 0 and released before the first edge, and
   // RST_N is low over two edges and released half a cycle after the second.
   // Each copy must track while RST_N is low from the first edge, on the
-  // first trial code from the second, reach the hold at the third edge and
-  // keep it, move no code at an edge where top_reset was open, switch track
-  // or drive only where top_reset is closed after the edge or tracking ends
-  // on the first trial code, open top_reset only from the first trial code,
-  // keep the phases together and comp_clk low from the first edge, and
-  // publish nothing. The gate netlist has other flip-flop names and
+  // first trial code from the second, sample at the third edge, run the
+  // silent conversion of its input (comp low, so code 0) and hold its code
+  // from the thirteenth, move no code at a reset edge where top_reset was
+  // open, switch track or drive only where top_reset is closed after the
+  // edge or tracking ends on the first trial code, open top_reset only from
+  // the first trial code, keep the phases together and comp_clk low at
+  // every check, which falls in the high half of the clock, and publish
+  // nothing. The gate netlist has other flip-flop names and
   // no state that a force can leave behind, so these cases run in the RTL
   // view only.
-  localparam int StartEdges = 10;
+  localparam int StartEdges = 3 + SilentEdges + 2;
+  localparam logic [9:0] StartHeld = 10'd1;   // the silent conversion of a low comp
 
   function automatic logic [9:0] start_code(int i);
     case (i)
@@ -297,9 +318,10 @@ module sar_ctrl_reset_tb;
       #(Settle);
       check_start(valid === 1'b0 && data === 10'd0,
                   $sformatf("valid %b, data %b at edge %0d", valid, data, edge_count));
-      check_start(top_rst_edge === 1'b1 || dac === dac_edge,
-                  $sformatf("the code went from %b to %b at edge %0d with top_reset open",
-                            dac_edge, dac, edge_count));
+      if (edge_count <= 3 || edge_count > 3 + SilentEdges)
+        check_start(top_rst_edge === 1'b1 || dac === dac_edge,
+                    $sformatf("the code went from %b to %b at edge %0d with top_reset open",
+                              dac_edge, dac, edge_count));
       check_start((track === track_edge && drive === drive_edge) || top_rst === 1'b1
                   || (top_rst_edge === 1'b1 && track_edge === 1'b1 && dac_edge === FirstCode),
                   $sformatf("track %b to %b, drive %b to %b at edge %0d, and top_reset open after it",
@@ -314,8 +336,16 @@ module sar_ctrl_reset_tb;
         check_start(track === 1'b1 && (edge_count == 1 || dac === FirstCode),
                     $sformatf("track %b, dac %b at edge %0d with RST_N low, expected tracking%s",
                               track, dac, edge_count, edge_count == 1 ? "" : " on the first trial code"));
-      else
+      else if (edge_count == 3)
         check_start(track === 1'b0 && top_rst === 1'b0 && dac === FirstCode,
+                    $sformatf("track %b, top_rst %b, dac %b at edge %0d, expected SAMPLE",
+                              track, top_rst, dac, edge_count));
+      else if (edge_count <= 3 + SilentEdges)
+        check_start(track === 1'b0 && top_rst === 1'b0 && dac[12 - edge_count] === 1'b1,
+                    $sformatf("track %b, top_rst %b, dac %b at edge %0d, expected the silent conversion",
+                              track, top_rst, dac, edge_count));
+      else
+        check_start(track === 1'b0 && top_rst === 1'b0 && dac === StartHeld,
                     $sformatf("track %b, top_rst %b, dac %b at edge %0d, expected the hold",
                               track, top_rst, dac, edge_count));
     end
@@ -349,7 +379,8 @@ module sar_ctrl_reset_tb;
     #(15 * 2 * HalfPeriod);
 
     // RST_N released after one edge with EN low: the reset still runs its
-    // three steps, TRACK with the code held, CLEAR and SAMPLE.
+    // three steps, TRACK with the code held, CLEAR and SAMPLE, and the silent
+    // conversion.
     convert_once();
     rst_n = 1'b0;
     edges(1);
@@ -358,12 +389,13 @@ module sar_ctrl_reset_tb;
     edges(1);
     check_tracking("release after one edge, second edge", FirstCode);
     edges(1);
-    check_hold("release after one edge, third edge");
-    edges(3);
+    check_sample("release after one edge, third edge");
+    edges(SilentEdges + 1);
     check_case("release after one edge");
 
     // RST_N low over two edges and released half a cycle after the second,
-    // with EN high: TRACK, CLEAR and SAMPLE, and the first r0 at the fourth edge.
+    // with EN high: TRACK, CLEAR and SAMPLE, the silent conversion, and the
+    // first r0 at the thirteenth edge.
     convert_once();
     after_rise(HalfPeriod);
     rst_n = 1'b0;
@@ -374,11 +406,14 @@ module sar_ctrl_reset_tb;
     check_tracking("two edges with EN high, second edge", FirstCode);
     #(HalfPeriod - InputDelay) rst_n = 1'b1;
     edges(1);
-    check_hold("two edges with EN high, third edge");
+    check_sample("two edges with EN high, third edge");
+    edges(SilentEdges);
+    check(valid === 1'b0 && dac === HeldCode,
+          $sformatf("two edges with EN high, twelfth edge: valid %b, dac %b after the silent conversion", valid, dac));
     edges(1);
     en = 1'b0;
-    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0 && dac === FirstCode,
-          $sformatf("two edges with EN high, fourth edge: track %b, top_rst %b, drive %b, dac %b, expected r0",
+    check(track === 1'b1 && top_rst === 1'b1 && drive === 1'b0 && dac === HeldCode,
+          $sformatf("two edges with EN high, thirteenth edge: track %b, top_rst %b, drive %b, dac %b, expected r0",
                     track, top_rst, drive, dac));
     edges(16);
     check(data === 10'd600, $sformatf("two edges with EN high: the first conversion gave %0d", data));
@@ -386,8 +421,8 @@ module sar_ctrl_reset_tb;
     edges(1);
 
     // An RST_N pulse between two edges after a conversion, which left code
-    // 601: TRACK, CLEAR and SAMPLE. A second pulse finds the first trial code
-    // already, so TRACK is followed by SAMPLE at once.
+    // 601: TRACK, CLEAR and SAMPLE, and the silent conversion. A second pulse
+    // finds the hold that the silent conversion left, and runs the same steps.
     after_rise(InputDelay);
     rst_n = 1'b0;
     #(20.0) rst_n = 1'b1;
@@ -396,20 +431,26 @@ module sar_ctrl_reset_tb;
     edges(1);
     check_tracking("pulse after a conversion, second edge", FirstCode);
     edges(1);
+    check_sample("pulse after a conversion, third edge");
+    edges(SilentEdges + 1);
     check_case("pulse after a conversion");
     after_rise(InputDelay);
     rst_n = 1'b0;
     #(20.0) rst_n = 1'b1;
     edges(1);
-    check_tracking("pulse in the idle hold of a reset, first edge", FirstCode);
+    check_tracking("pulse in the idle hold of a reset, first edge", HeldCode);
     edges(1);
+    check_tracking("pulse in the idle hold of a reset, second edge", FirstCode);
+    edges(1);
+    check_sample("pulse in the idle hold of a reset, third edge");
+    edges(SilentEdges + 1);
     check_case("pulse in the idle hold of a reset");
 
     // An RST_N pulse between two edges in the middle of a conversion, and in
     // cycle 12 after the last decision: the conversion stops and nothing is
     // published.
     pulse_in_cycle(6, 16);
-    pulse_in_cycle(12, 6);
+    pulse_in_cycle(12, 16);
 
     // RST_N falls in tracking, the clock stops after the first reset edge,
     // which clears the code under top_reset, and RST_N is released before the
@@ -429,7 +470,9 @@ module sar_ctrl_reset_tb;
     #(2 * HalfPeriod);
     check_tracking("the release with the clock stopped", FirstCode);
     clock_running = 1'b1;
-    edges(5);
+    edges(1);
+    check_sample("the first edge with the clock back");
+    edges(SilentEdges + 1);
     check_case("clock stopped in reset");
 
     // The clock stops in a long reset, with RST_N low: the plates keep
@@ -443,8 +486,8 @@ module sar_ctrl_reset_tb;
     rst_n = 1'b1;
     #(2 * HalfPeriod) clock_running = 1'b1;
     edges(1);
-    check_hold("first edge after the restart");
-    edges(2);
+    check_sample("first edge after the restart");
+    edges(SilentEdges + 1);
     check_case("clock restarted after a long reset");
 
     // The clock stops in the idle hold: both switches stay open.
@@ -465,7 +508,7 @@ module sar_ctrl_reset_tb;
     rst_n = 1'b0;
     after_rise(LateChange);
     rst_n = 1'b1;
-    edges(5);
+    edges(2 + SilentEdges + 1);
     check_case("inputs at the ends of their window");
     checking = 1'b0;
 

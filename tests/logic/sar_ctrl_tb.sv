@@ -75,9 +75,9 @@ module sar_ctrl_tb;
   // Outside a conversion the plates hold ref_held. Each reset edge starts
   // tracking with the code held, or in tracking clears the code to the first
   // trial code, and once RST_N is high samples from tracking on the first
-  // trial code or keeps the hold. The
-  // reference starts with top_reset open and an unknown code, as the RTL's
-  // unknown start takes it.
+  // trial code and runs a silent conversion of the input, which publishes
+  // nothing. The reference starts with top_reset open and an unknown code,
+  // as the RTL's unknown start takes it.
   localparam logic [9:0] FirstCode = 10'b10_0000_0000;
 
   logic   ref_busy = 1'b0;
@@ -87,6 +87,7 @@ module sar_ctrl_tb;
   logic   ref_top_rst = 1'b0;
   logic   ref_drive = 1'b1;
   logic   ref_running = 1'b0;
+  logic   ref_silent = 1'b0;
   logic   ref_known = 1'b0;
   logic   ref_valid = 1'b0;
   logic [9:0] ref_data = '0;
@@ -110,7 +111,7 @@ module sar_ctrl_tb;
 
   // Step the reference at a rising edge, with en and rst_n as the DUT samples them.
   task automatic reference_edge();
-    logic was_track, was_top_rst, was_drive, tracking, holding;
+    logic was_track, was_top_rst, was_drive, tracking;
     was_track = ref_track;
     was_top_rst = ref_top_rst;
     was_drive = ref_drive;
@@ -123,10 +124,13 @@ module sar_ctrl_tb;
       ref_valid = 1'b0;
       ref_running = 1'b1;
       tracking = ref_top_rst && ref_track && !ref_drive;
-      holding = !ref_top_rst && !ref_track && ref_drive && ref_held === FirstCode;
-      if (rst_n && (holding || (tracking && ref_held === FirstCode))) begin
+      if (rst_n && tracking && ref_held === FirstCode) begin
         ref_running = 1'b0;
         ref_track = 1'b0;
+        ref_busy = 1'b1;
+        ref_cycle = 3;
+        ref_silent = 1'b1;
+        ref_code = input_code;
       end else begin
         if (tracking) begin
           ref_held = FirstCode;
@@ -137,15 +141,17 @@ module sar_ctrl_tb;
       ref_top_rst = ref_track;
       ref_drive = !ref_track;
     end else begin
-      ref_valid = ref_busy && ref_cycle == 12;
+      ref_valid = ref_busy && ref_cycle == 12 && !ref_silent;
+      if (ref_busy && ref_cycle == 12)
+        ref_held = 10'(ref_code) | 10'd1;
       if (ref_valid) begin
         ref_data = 10'(ref_code);
-        ref_held = {ref_data[9:1], 1'b1};
         conversions++;
       end
       if (!ref_busy || ref_cycle == 12) begin
-        ref_busy  = en;
-        ref_cycle = 0;
+        ref_busy   = en;
+        ref_cycle  = 0;
+        ref_silent = 1'b0;
         if (en) begin
           ref_code = codes.size() > 0 ? codes.pop_front() : ($random(seed) & 1023);
           input_code = ref_code;
@@ -225,15 +231,16 @@ module sar_ctrl_tb;
     $timeformat(-9, 1, " ns", 12);
 
     // Reset with en high, RST_N low over the two edges that power-up needs:
-    // TRACK, CLEAR, SAMPLE at the third edge and r0 at the fourth, and the
-    // first frame must convert the first code. rst_n starts unknown, so that
+    // TRACK, CLEAR, SAMPLE at the third edge, the silent conversion to the
+    // twelfth and r0 at the thirteenth, and the first frame must convert the
+    // first code. rst_n starts unknown, so that
     // its fall is an event. The code is unknown until the second edge in reset.
     en = 1'b1;
     #(1.0) rst_n = 1'b0;
     #(HalfPeriod * 2 - 1.0);
     ticks(2);
     rst_n = 1'b1;
-    tick();
+    ticks(10);
     clear_edges();
     check(valid === 0 && data === 0, "outputs after reset");
     ticks(13 * 34);
@@ -299,7 +306,7 @@ module sar_ctrl_tb;
     codes = '{777};
     reset_pulse(4);
     en = 1'b1;
-    ticks(13);
+    ticks(10 + 13);
     en = 1'b0;
     ticks(2);
     expected_published += 1;
