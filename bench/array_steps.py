@@ -76,7 +76,7 @@ def deck(env, code):
     lines += ["", f"Xarray {' '.join(ports)} 0 cdac_array", f"Xwires {' '.join(ports)} 0 cdac_wires",
               "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates",
               # Held in reset, the comparator loads the top plates as it does between decisions.
-              "Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "",
+              "Xcomparator yn yp comp_clk q q_b vdd vref 0 comparator", "",
               f".save {' '.join(f'v({node})' for node in sorted(saved))}",
               f".tran 5n {stop:.12g}", *measures]
     return "\n".join(lines) + "\n.end\n"

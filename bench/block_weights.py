@@ -95,7 +95,7 @@ def deck(env):
     lines += ["Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates",
               "Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 0 trim_bank"]
     # Held in reset, the comparator loads the top plates as it does between decisions.
-    lines += ["Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "",
+    lines += ["Xcomparator yn yp comp_clk q q_b vdd vref 0 comparator", "",
               f".save {' '.join(f'v({node})' for node in sorted(saved))}",
               f".tran 5n {stop:.12g}", *measures]
     return "\n".join(lines) + "\n.end\n"

@@ -7,6 +7,7 @@ comparator decision time, sign, kickback, energy and offset
 * Each comparator has its own supply source so that its charge can be integrated alone.
 vdd vdd 0 {vdd}
 vss vss 0 0
+vrefc vref 0 {vref}
 vdd1 vdd1 0 {vdd}
 vdd2 vdd2 0 {vdd}
 vdd3 vdd3 0 {vdd}
@@ -81,9 +82,9 @@ rn3 inn3 cm3 100g
 vcm3 cm3 0 0.75
 
 * COMPARATORS
-xdut1 inp1 inn1 clk1 q1 qb1 vdd1 vss comparator
-xdut2 inp2 inn2 clk2 q2 qb2 vdd2 vss comparator
-xdut3 inp3 inn3 clk3 q3 qb3 vdd3 vss comparator
+xdut1 inp1 inn1 clk1 q1 qb1 vdd1 vref vss comparator
+xdut2 inp2 inn2 clk2 q2 qb2 vdd2 vref vss comparator
+xdut3 inp3 inn3 clk3 q3 qb3 vdd3 vref vss comparator
 
 * LOADS
 * A kit buffer and 5 fF of wire on each output, q_b as well to keep the latch balanced.

@@ -14,6 +14,7 @@ comparator input-referred noise from .noise over the integration window
 
 vdd vdd 0 {vdd}
 vss vss 0 0
+vrefc vref 0 {vref}
 
 * CLOCK
 vck ck 0 pulse(0 {vdd} 10n 1n 1n 60n 200n)
@@ -33,7 +34,7 @@ cn1 bn1 inn1 1.75p
 rp1 inp1 cm1 1g
 rn1 inn1 cm1 1g
 vcm1 cm1 0 0.68
-xdut1 inp1 inn1 clk1 q1 qb1 vdd vss comparator
+xdut1 inp1 inn1 clk1 q1 qb1 vdd vref vss comparator
 
 vbp2 bp2 0 pwl(0 0 4n 0 5n 0.5m)
 vbn2 bn2 0 pwl(0 0 4n 0 5n -0.5m)
@@ -42,7 +43,7 @@ cn2 bn2 inn2 1.75p
 rp2 inp2 cm2 1g
 rn2 inn2 cm2 1g
 vcm2 cm2 0 0.82
-xdut2 inp2 inn2 clk2 q2 qb2 vdd vss comparator
+xdut2 inp2 inn2 clk2 q2 qb2 vdd vref vss comparator
 
 * HELD COMPARATORS
 * Clock high, a_p and a_n held at the supply through sense sources. The difference of the sense
@@ -51,7 +52,7 @@ xdut2 inp2 inn2 clk2 q2 qb2 vdd vss comparator
 vcm3 cm3 0 0.68
 vsig3 inp3 cm3 dc 0 ac 1
 vref3 inn3 cm3 0
-xdut3 inp3 inn3 clk3 q3 qb3 vdd vss comparator
+xdut3 inp3 inn3 clk3 q3 qb3 vdd vref vss comparator
 vsp3 vdd xdut3.a_p 0
 vsn3 vdd xdut3.a_n 0
 hp3 op3 0 vsp3 1k
@@ -60,7 +61,7 @@ hn3 on3 0 vsn3 1k
 vcm4 cm4 0 0.82
 vsig4 inp4 cm4 dc 0 ac 1
 vref4 inn4 cm4 0
-xdut4 inp4 inn4 clk4 q4 qb4 vdd vss comparator
+xdut4 inp4 inn4 clk4 q4 qb4 vdd vref vss comparator
 vsp4 vdd xdut4.a_p 0
 vsn4 vdd xdut4.a_n 0
 hp4 op4 0 vsp4 1k

@@ -90,7 +90,7 @@ def offset_deck(env, common):
              "Vplate_n plate_n 0 pwl(0 0 5n 0 6n {-offset/2})", "Rplate_n plate_n drive_n 1k",
              "Ctop_n drive_n top_n 1.75p", "Rhold_n top_n common 100g",
              f"Vcommon common 0 {common:.6g}", "",
-             "Xcomparator top_p top_n comp_clk q q_b vdd 0 comparator",
+             "Xcomparator top_p top_n comp_clk q q_b vdd vref 0 comparator",
              "Xload_q q 0 0 vdd vdd load_q sky130_fd_sc_hd__buf_2",
              "Xload_qb q_b 0 0 vdd vdd load_qb sky130_fd_sc_hd__buf_2",
              "Cwire_q q 0 5f", "Cwire_qb q_b 0 5f", "",

@@ -94,7 +94,7 @@ def deck(env, trim, levels=LEVELS):
     lines += ["", f"Xarray {ports} 0 cdac_array", f"Xwires {ports} 0 cdac_wires",
               "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates",
               "Xtrim tp3 tp2 tp1 tp0 tn3 tn2 tn1 tn0 trim3 trim2 trim1 trim0 0 trim_bank"]
-    lines += ["Xcomparator yn yp comp_clk q q_b vdd 0 comparator", "", control(levels), ".end", ""]
+    lines += ["Xcomparator yn yp comp_clk q q_b vdd vref 0 comparator", "", control(levels), ".end", ""]
     return "\n".join(lines)
 
 

@@ -1,4 +1,4 @@
-.subckt comparator inp inn clk q q_b vdd vss
+.subckt comparator inp inn clk q q_b vdd vref vss
 
 * STRONGARM
 * 1/1 tail in triode limits the pair to 8 to 23 uA a side over the corners, which keeps it in weak inversion
@@ -9,13 +9,14 @@ XM1 d_p inp tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 XM2 d_n inn tail vss sky130_fd_pr__nfet_01v8_lvt W=8 L=0.3 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-* Cascodes with their gates at VDD keep the pair's drains a threshold below the precharged a_p, a_n,
-* because the top plates sit at INN, down to ground, while the comparator precharges: without them
-* the pair saw VDD less the top plate from gate to drain. Low Vt and 8/0.15 leave the pair 0.4 V
-* at ss, -40 C, 1.62 V and add little capacitance to a_p, a_n.
-XM11 a_p vdd d_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
+* Cascodes between each input device and its integration node keep the pair's drains below the
+* precharged a_p, a_n, because the top plates sit at INN, down to ground, while the comparator
+* precharges, and the pair then saw VDD less the top plate from gate to drain. Their gates sit at
+* VREF: with the gates at VDD the drains crept up to 1.96 V over a long precharge at ff, 125 C,
+* 1.98 V. 8/0.15 leaves the pair about 0.3 V at ss, -40 C, 1.62 V.
+XM11 a_p vref d_p vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
-XM12 a_n vdd d_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
+XM12 a_n vref d_n vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.03625 nrs=0.03625 sa=0 sb=0 sd=0
 * 34 fF on each integration node sets the integration noise near 0.2 mV rms at 27 C
 XC1 a_p vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
@@ -78,12 +79,13 @@ XML7 q_b r_b x_n vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
 XML8 x_n q vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1
 + ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0
-* Minimum pull-ups hold each stack node at VDD while its lower device is off. Left floating, the
-* node was kicked below ground as q_b or q fell and held there for hundreds of nanoseconds, which
-* put 2.01 V across the upper device at 1.8 V.
-XML9 x_p q_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+* Minimum NMOS followers hold each stack node a threshold below VDD while its lower device is off.
+* Left floating, the node was kicked below ground as q_b or q fell and held there for hundreds of
+* nanoseconds, which put 2.01 V across the upper device at 1.8 V. A PMOS pull-up held it at VDD,
+* where the next kick took it 0.08 V above VDD at 1.98 V.
+XML9 vdd q x_p vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
-XML10 x_n q vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
+XML10 vdd q_b x_n vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 
 .ends comparator

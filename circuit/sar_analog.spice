@@ -179,7 +179,7 @@ Xarray yp xp bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 sp tp3 tp2 tp1 tp0
 
 * COMPARATOR
 Xck comp_clk vss vss vdd vdd comp_clk_buf sky130_fd_sc_hd__buf_4
-Xcmp yn yp comp_clk_buf q q_b vdd vss comparator
+Xcmp yn yp comp_clk_buf q q_b vdd vref vss comparator
 Xcq q vss vss vdd vdd comp sky130_fd_sc_hd__buf_2
 Xcqb q_b vss vss vdd vdd q_b_load sky130_fd_sc_hd__buf_2
 

@@ -255,7 +255,7 @@ def test_offset_deck_bisects_with_checks(common):
     assert text.startswith("comparator offset") and text.rstrip().endswith(".end")
     assert f"Vcommon common 0 {common:g}" in text and f"abs(start - {common:g})" in text
     assert "repeat 16" in text and "alterparam offset = $try" in text
-    assert "Xcomparator top_p top_n comp_clk q q_b vdd 0 comparator" in text
+    assert "Xcomparator top_p top_n comp_clk q q_b vdd vref 0 comparator" in text
     assert text.count("quit 1") == 4
 
 
@@ -431,7 +431,7 @@ def test_droop_deck_holds_the_p_side_next_to_a_transition():
     text = droop.deck(ENV, 5)
     assert text.startswith("droop of the top plates") and text.rstrip().endswith(".end")
     assert "foreach level 0 0.75 1.5" in text and "Xtop_plates yp xp yn xn inn rst rst_b vdd 0 top_plates" in text
-    assert "Xcomparator yn yp comp_clk q q_b vdd 0 comparator" in text
+    assert "Xcomparator yn yp comp_clk q q_b vdd vref 0 comparator" in text
     # Code 511 on P: bit 9 falls to ground and every LSB plate rises; code 512 on N.
     assert re.search(r"(?m)^Vbp9_source .*\{inp_level\} \S+ 0\)$", text)
     assert re.search(r"(?m)^Vbp0_source .* 1\.5\)$", text) and re.search(r"(?m)^Vbn0_source .* 0\)$", text)

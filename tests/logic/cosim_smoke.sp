@@ -59,7 +59,8 @@ Rinn inn_source inn 1k
 Vclk clk_source 0 PULSE(0 {vdd} 20n 1n 1n {period / 2 - 1n} {period})
 Xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * RST_N low over the first two rising edges of CLK (20 ns and 174 ns), released
-* half a cycle after the second, so that r0 is the fourth edge.
+* half a cycle after the second: the third edge samples, the silent conversion
+* decides at the next nine, and r0 is the thirteenth edge.
 Vrst rst_source 0 PWL(0 0 250n 0 251n {vdd})
 Xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Ven en_source 0 {vdd}

@@ -58,7 +58,8 @@ Rinn inn_source inn 1k
 Vclk clk_source 0 PULSE(0 {vdd} 20n 1n 1n {period / 2 - 1n} {period})
 Xclk clk_source 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2
 * RST_N low over the first two rising edges of CLK (20 ns and 174 ns), released
-* half a cycle after the second, so that r0 is the fourth edge.
+* half a cycle after the second: the third edge samples, the silent conversion
+* decides at the next nine, and r0 is the thirteenth edge.
 Vrst rst_source 0 PWL(0 0 250n 0 251n {vdd})
 Xrst rst_source 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 Ven en_source 0 {vdd}
@@ -81,9 +82,11 @@ Cdata1 data1 0 10f
 Cdata0 data0 0 10f
 Cvalid valid 0 10f
 
-* The step is held to 0.5 ns. With the default limit of 10 ns one edge of the cycle counter
-* came out wrong (1 to 0), so the conversion restarted and published a wrong code.
-.tran 10n 5u 0 0.5n
+* The step is held to 0.1 ns. With the default limit of 10 ns one edge of the cycle counter
+* came out wrong (1 to 0), so the conversion restarted and published a wrong code, and with
+* 0.5 ns the counter of the first conversion after the silent one skipped a cycle and
+* published 512.
+.tran 10n 5u 0 0.1n
 
 .control
 set num_threads=1
@@ -109,11 +112,12 @@ let code_out = 512 * (bit9 gt 0.9) + 256 * (bit8 gt 0.9) + 128 * (bit7 gt 0.9) +
 let first_valid_us = first_valid * 1e6
 let valid_width_ns = valid_width * 1e9
 
-* A runt pulse on comp_clk would cross a low threshold an eleventh time
-* before the conversion publishes.
-meas tran low_10 when v(comp_clk)=0.3 rise=10
-meas tran low_11 when v(comp_clk)=0.3 rise=11
-let comp_clk_rises = 10 + (low_11 lt first_valid) - (low_10 gt first_valid)
+* The silent conversion and the first one clock the comparator ten times each. A
+* runt pulse on comp_clk would cross a low threshold a twenty-first time before
+* the first conversion publishes.
+meas tran low_20 when v(comp_clk)=0.3 rise=20
+meas tran low_21 when v(comp_clk)=0.3 rise=21
+let comp_clk_rises = 20 + (low_21 lt first_valid) - (low_20 gt first_valid)
 echo "code = $&code_out"
 echo "first_valid_us = $&first_valid_us"
 echo "valid_width_ns = $&valid_width_ns"

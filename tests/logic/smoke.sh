@@ -4,7 +4,7 @@ cd "$(dirname "$0")/../.."
 
 case ${1:-cosim} in
   cosim) deck=cosim_smoke; expected=("code = 700") ;;
-  gates) deck=gates_smoke; expected=("code = 300" "comp_clk_rises = 10") ;;
+  gates) deck=gates_smoke; expected=("code = 300" "comp_clk_rises = 20") ;;
   *) echo "smoke.sh: unknown deck $1" >&2; exit 2 ;;
 esac
 for file in build/logic/sar_ctrl.vvp build/logic/sar_ctrl.spice; do

@@ -40,8 +40,8 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 | INP, INN | analog in | 0 to 1.5 V | inputs; INN also resets both top plates; source impedance at most 1 kOhm (INP) and 2 kOhm (INN) |
 | VREF | supply in | 1.5 V | reference, supplies the plate drivers |
 | VDD, VSS | supply | 1.62 to 1.98 V, 0 V | analog and logic supply, ground |
-| CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s). It must run from power-up, because until the first edge of reset the phases are unknown and can load INP and INN through the 10 kOhm resistors. It may stop only while the plates hold (EN low after a conversion, or after a reset). Without a clock the phases and the code keep their state, RST_N clears only DATA and VALID, and the reset runs its steps once the clock is back |
-| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse, with the steps of a conversion's tracking: the first closes top_reset while the drivers hold the code, then lets the drivers go and closes the sampling switches, and the next sets the code to 512, which moves only the LSB plates. The plates track while RST_N stays low. The first edge after the release samples as r3 does, and from then the plates hold with both switches open, so the bootstraps charge. A request that finds this hold tracks for one edge and samples again, the steps run to the hold even if RST_N rises earlier, and no conversion starts or is published before the edge after it. Each step follows from the phases and the code alone, so the hold is reached from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it samples at edge 3, and EN high at edge 4 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
+| CLK | in | VDD logic | 6.5 MHz (13 MHz for 1 MS/s). It must run from power-up, because until the first edge of reset the phases are unknown and can load INP and INN through the 10 kOhm resistors. It may stop only while the plates hold (EN low after a conversion, or after the silent conversion of a reset). Without a clock the phases and the code keep their state, RST_N clears only DATA and VALID, and the reset runs its steps once the clock is back |
+| RST_N | in | VDD logic | reset, active low. DATA and VALID clear at once. The converter itself resets at edges of CLK, from the first edge that finds RST_N low or the first after a shorter pulse, with the steps of a conversion's tracking: the first closes top_reset while the drivers hold the code, then lets the drivers go and closes the sampling switches, and the next sets the code to 512, which moves only the LSB plates. The plates track while RST_N stays low. The first edge after the release samples as r3 does, and a silent conversion of that sample follows at the next nine edges, which decides every bit and publishes nothing. The plates then hold its code with both switches open, as after any conversion, so the bootstraps charge and no input pair leaves its first trial on the top plates. A request during the silent conversion or the hold starts again from the first step, the steps run to the sample even if RST_N rises earlier, and no conversion starts before the silent one ends. Each step follows from the phases and the code alone, so the same sequence runs from any power-up state of the flip-flops. After power-up RST_N must stay low over at least two edges: low at edges 1 and 2 and high at edge 3, it samples at edge 3, the silent conversion decides at edges 4 to 12, and EN high at edge 13 starts the first conversion. Both edges of RST_N need setup 5 ns and hold 0 ns to the rising edge of CLK |
 | EN | in | VDD logic | sampled at the start of each conversion (r0): high commits a whole conversion, tracking included, and low holds the plates with both switches open, so the bootstraps stay charged. Setup 5 ns and hold 0 ns to the rising edge of CLK |
 | TRIM[3:0] | in | static | scale-down trim code, the same on both sides |
 | DATA[9:0] | out | VDD logic | last result, offset binary: 512 + (INP - INN) / LSB |

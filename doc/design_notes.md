@@ -72,6 +72,19 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 - **The gate netlist stayed unknown after reset.** With the reset step chosen from the phases, the synthesised logic folded RST_N into the same cells as the unknown phases, so the gate simulation never left x. The decision is now a kept net of its own, gated by the reset request, which the first reset edge sees alone.
 - **netlist_to_spice refused a tie cell with one output used.** Yosys lists directions only for connected pins, so the HI pin of a conb_1 read as an open input. The directions now come from the cell modules in the same JSON file.
 
+## Device ratings and over-range pairs
+
+The edges and overrange benches now read the largest gate-source, gate-drain and drain-source voltage of every MOSFET in the block (bench/stress.py, from the run's raw file), so a node row is no longer the only stress figure. Runs are `signoff sim signoff/giasplitsar.toml edges --corner CORNER` and `overrange --corner CORNER` on the schematic front end with the extracted array.
+
+- **The comparator's input pair saw VDD less the top plate.** While the StrongARM precharges, the pair's drains sit at VDD, and at INN = 0 the top plates sit at ground, so at 1.98 V the pair is at its rating before anything moves and any dip of YP or YN puts it over. A low-Vt cascode with its gate at VDD between each input device and its integration node was tried first: at ff_hot the cascode leaked the drain up to about 1.9 V over the precharge, and the pair still read 2.07 V with YP at -0.17 V at r3. A standard-Vt 8/0.15 cascode holds the drain about a threshold lower and read 1.98 V there, with the r3 dip still in. At ss_cold the decision at a 0.68 V common mode takes 10.5 ns against 8.9 ns, and the noise estimate is 134 uV against 135 uV (comparator and comparator_noise benches, schematic).
+- **The comparator's latch held a stack node below ground.** In the overrange bench at tt the lower NMOS of each SR-latch NAND left its stack node floating once q_b or q fell, and the node sat below ground for about 450 ns, which put 2.01 V across the upper device. A minimum PMOS pull-up on each stack node held it at VDD, where the next kick took it 0.08 V above VDD at ff_hot (2.06 V from drain to source on the lower device for 80 ns). A minimum NMOS follower from VDD, gated by the latch output that is high while the lower device is off, now holds the node a threshold below VDD.
+- **The reset held the first trial of its own sample (B6, R27).** The reset ended as r3 does and then held that state, so an over-range pair kept YP near -0.68 V or 2.18 V for as long as the reset lasted. Closing top_reset over the first trial and opening it again (two more reset steps) was considered and not built, because closing it onto YP at -0.68 V would put INN + VDD on the gate of top_reset with its drain still below ground. The reset now ends in a silent conversion of its sample, which decides every bit and publishes nothing, and the plates then hold its code as after any conversion. The first conversion after power-up starts at the thirteenth clock edge instead of the fourth. The overrange bench at tt reads 0 and 1023 for the two over-range pairs and the same code (300) for the in-range pair after them and again after that.
+- **The gate-level smoke deck skipped a cycle after the silent conversion.** On the synthesised netlist of kit transistors with a 0.5 ns step limit, the cycle counter of the first conversion after the silent one jumped from 3 to 4 in one step and published 512 instead of 300. With 0.1 ns the deck gives 300, and it now holds the step at 0.1 ns. The Icarus gate-level bench passes either way.
+- **The codes bench moved a code with a 20 ns step ceiling.** The ceiling of 214a9e7 took code_0 at tt from 250 to 249 (the model's code) together with device bypass, while each option alone left all eight codes as they were. The codes bench keeps the 5 ns ceiling with bypass, and the other converter decks keep both.
+- **The kit's standard cells kick past the rails at every edge.** In the edges bench at tt an internal node of sky130_fd_sc_hd__dlygate4sd3_1 (the output of its L = 0.5 inverter) dips to -0.39 V for about 100 ps as its input falls in 60 ps, and the input buffers of the converter show 2.07 V for 50 ps. These are the cells' own Miller kicks, so a kit cell's figure is the largest voltage it holds for 1 ns, and its peak is printed beside it. A stack node of the nand2_2 cells in the phase chain holds 2.1 V for about 450 ns at ff_hot, which that figure keeps.
+- **top_reset as a 5 V device.** At r0 with INN = 1.5 V the top_reset gate reaches INN + VDD while the top plate still sits about 0.68 V below INN, and the 1.8 V 4/0.5 device read 2.05 V from gate to drain for 4.7 ns at ff_hot. An 8/0.5 nfet_g5v0d10v5 had 907 Ohm at ss_cold, but leaked 0.95 nA at ff_hot with 0.68 V across it against 0.12 nA (switches bench), far over the droop budget, so it was not kept.
+- **X below ground at r1 while the X switch is on.** When the LSB plates of code 1023 return to VSS at r1, X dips to -0.27 V for about 2 ns through the 70 Ohm switch (edges bench at ff_hot, pair INN = 0.75 V, INP = 1.5 V), which puts 2.13 V from gate to drain on that switch.
+
 ## Layout
 
 The CDAC array was drawn with `layout/cdac_array.tcl` and checked with `signoff extract signoff/cdac_array.toml cdac_array` and the array_steps bench of the array alone, on the extracted netlist at tt.
