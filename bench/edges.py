@@ -148,7 +148,7 @@ def main():
         runs = {index: pool.submit(simulate, env, index) for index in chosen}
         results = {index: run.result() for index, run in runs.items()}
     figures, lows, overs, stresses, thick, tops = {}, [], [], [], [], []
-    groups = {name: [] for name in [*GROUPS, "own_device_max_v", "kit_cell_max_v", "kit_cell_peak_v"]}
+    groups = {name: [] for name in [*GROUPS, "device_held_max_v", "own_device_max_v", "kit_cell_max_v"]}
     for index, values in results.items():
         inn, inp = PAIRS[index]
         low, over = extremes(values, vdd)

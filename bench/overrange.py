@@ -117,6 +117,9 @@ def main():
                "over_range_rest_device_max_v": found["over_range_rest"]["device_max_v"],
                "hold_thick_oxide_max_v": found["hold"]["thick_oxide_max_v"]}
     for name, summary in found.items():
+        figures |= {f"{name}_device_held_max_v": summary["device_held_max_v"],
+                    f"{name}_own_device_max_v": summary["own_device_max_v"],
+                    f"{name}_kit_cell_max_v": summary["kit_cell_max_v"]}
         figures |= {f"{name}_{group}": summary[group] for group in GROUPS}
     figures |= {f"code_{name}": code for (name, _, _), code in zip(SEQUENCE, codes)}
     harness.report(figures)

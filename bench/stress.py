@@ -4,10 +4,10 @@ and drain to source over a transient, read from the run's binary raw file.
 The deck is flattened from its own text and the files it includes, so every device of the block,
 in the project's circuits and in the kit's cells alike, is found under the name that ngspice gives
 its nets. A 1.8 V device is rated at the largest supply; the thick-oxide devices are reported apart.
-The project's own devices are taken at every instant. Inside the kit's standard cells an internal
-node kicks past the rails for up to about 0.4 ns at each edge (the Miller charge of the cell's own
-devices), so those are taken as the largest voltage held for KIT_HOLD, and their peak is printed
-beside it.
+Each device gives its peak, the largest voltage at any instant, and its held figure, the largest
+voltage that it keeps for HOLD. The clock edges kick internal nodes past the rails for well under a
+nanosecond (inside the kit's standard cells, and on the comparator's outputs at the clock edge), so
+the two are printed side by side.
 """
 
 import re
@@ -20,7 +20,7 @@ CORE = re.compile(r"sky130_fd_pr__[np]fet_01v8(_lvt|_hvt)?$")
 THICK = re.compile(r"sky130_fd_pr__[np]fet_g5v0d10v5$")
 PAIRS = (("gs", 1, 2), ("gd", 1, 0), ("ds", 0, 2))      # terminals d g s b of the kit's devices
 KIT_CELL = "sky130_fd_sc_"
-KIT_HOLD = 1e-9
+HOLD = 1e-9
 
 
 class StressError(RuntimeError):
@@ -153,7 +153,7 @@ def read_raw(path):
     return vectors
 
 
-def held(time, across, spans, hold=KIT_HOLD):
+def held(time, across, spans, hold=HOLD):
     """The largest level that across stays at or above for hold seconds inside the spans."""
     best = 0.0
     step = hold / 20
@@ -161,18 +161,19 @@ def held(time, across, spans, hold=KIT_HOLD):
         if stop - start < hold:
             continue
         grid = np.arange(start, stop, step)
+        if len(grid) < 21:
+            continue
         level = np.interp(grid, time, across)
         best = max(best, float(np.lib.stride_tricks.sliding_window_view(level, 21).min(axis=1).max()))
     return best
 
 
 def stress(devices, vectors, windows=None):
-    """{window: [(volts, seconds above the rating, path, model, pair, figure, kit)]} of every device's
-    largest terminal voltage in each window, largest figure first. The figure is the voltage itself
-    for the project's devices and the largest held for KIT_HOLD in a kit cell (computed where the
-    peak passes the rating, and the peak elsewhere, which bounds it). windows maps a name to a list
-    of (start, stop) times; without it the whole run is one window, "all". kit marks a device of a
-    kit cell."""
+    """{window: [(peak, seconds above the rating, path, model, pair, held, kit)]} of every device's
+    largest terminal voltage in each window, largest held figure first. The held figure is computed
+    where the peak passes the rating, and is the peak elsewhere, which bounds it. windows maps a
+    name to a list of (start, stop) times; without it the whole run is one window, "all". kit marks
+    a device of a kit cell."""
     time = vectors.get("time")
     if time is None:
         raise StressError("the raw file has no time vector")
@@ -204,33 +205,32 @@ def stress(devices, vectors, windows=None):
             for name, mask in masks.items():
                 peak = float(np.max(across[mask]))
                 kit = cell.startswith(KIT_CELL)
-                figure = held(time, across, windows[name]) if kit and peak > RATING else peak
+                figure = held(time, across, windows[name]) if peak > RATING else peak
                 rows[name].append((peak, float(np.sum(step[mask & above])), path, model, pair, figure, kit))
     return {name: sorted(found, key=lambda row: row[5], reverse=True) for name, found in rows.items()}
 
 
 def summary(rows, groups=None):
-    """device_max_v, the largest figure of a 1.8 V device (its voltage, held for KIT_HOLD in a kit
-    cell), and where it is taken; the project's devices and the kit cells' peaks apart; the longest
-    time that a device over the rating spends above it; the thick-oxide devices; and the largest
-    figure in each named group of instance prefixes."""
+    """The largest peak of a 1.8 V device and the device and pair where it is taken, the largest
+    held figure, the peaks of the project's devices and of the kit cells apart, the longest time
+    that a device whose peak passes the rating spends above it, the thick-oxide devices' peak, and
+    the largest peak in each named group of instance prefixes."""
     core = [row for row in rows if CORE.match(row[3])]
     thick = [row for row in rows if THICK.match(row[3])]
-    own = [row for row in core if not row[6]]
-    kit = [row for row in core if row[6]]
-    over = [row for row in core if row[5] > RATING]
-    result = {"device_max_v": core[0][5], "worst": f"{core[0][2]} {core[0][4]}",
-              "own_device_max_v": max((row[0] for row in own), default=0.0),
-              "kit_cell_max_v": max((row[5] for row in kit), default=0.0),
-              "kit_cell_peak_v": max((row[0] for row in kit), default=0.0),
+    peak = max(core, key=lambda row: row[0])
+    over = sorted((row for row in core if row[0] > RATING), key=lambda row: row[0], reverse=True)
+    result = {"device_max_v": peak[0], "worst": f"{peak[2]} {peak[4]}",
+              "device_held_max_v": core[0][5], "held_worst": f"{core[0][2]} {core[0][4]}",
+              "own_device_max_v": max((row[0] for row in core if not row[6]), default=0.0),
+              "kit_cell_max_v": max((row[0] for row in core if row[6]), default=0.0),
               "above_rating_s": max((row[1] for row in over), default=0.0),
-              "over": over + [row for row in kit if row[0] > RATING and row[5] <= RATING],
+              "over": over,
               "thick_oxide_max_v": max((row[0] for row in thick), default=0.0)}
     for name, prefixes in (groups or {}).items():
-        members = [row for row in core if any(row[2].startswith(prefix) for prefix in prefixes)]
+        members = [row[0] for row in core if any(row[2].startswith(prefix) for prefix in prefixes)]
         if not members:
             raise StressError(f"group {name}: no device under {prefixes}")
-        result[name] = members[0][5]
+        result[name] = max(members)
     return result
 
 
@@ -240,10 +240,9 @@ def figures(deck, raw, top="xdut", groups=None):
 
 
 def report_lines(found):
-    """Text lines naming the worst device and every device above the rating: the project's at any
-    instant, a kit cell's held for KIT_HOLD, and a kit cell's that only peaks above it."""
-    lines = [f"largest: {found['worst']}"]
+    """Text lines naming the worst devices and every device whose peak passes the rating, with the
+    time it spends above it and the level it holds for HOLD."""
+    lines = [f"largest peak: {found['worst']}", f"largest held for {HOLD * 1e9:g} ns: {found['held_worst']}"]
     for peak, seconds, path, model, pair, figure, kit in found["over"]:
-        held_text = f", held {figure:.4f} V for {KIT_HOLD * 1e9:g} ns" if kit else ""
-        lines.append(f"{peak:.4f} V for {seconds * 1e9:.2f} ns{held_text} {path} {pair} ({model})")
+        lines.append(f"{peak:.4f} V for {seconds * 1e9:.2f} ns, held {figure:.4f} V {path} {pair} ({model})")
     return "\n".join(lines) + "\n"

@@ -172,8 +172,18 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - B6
      - The reset hold keeps the first trial of the sample taken in reset, so YP sits at about 2.18 V (INP = 0, INN = 1.5 V) or -0.68 V (INP = 1.5 V, INN = 0) for the whole reset. Estimated, not run.
      - Moderate
-     - None yet. The reset of R31 still ends as r3 does, on the first trial of the sample taken in reset, because holding the top plates at INN with the drivers moved to code 512 took YP to -0.49 V (listed).
-     - None yet.
+     - The reset ends in a silent conversion of its sample, and the plates then hold its code as after any conversion (R27).
+     - ``overrange`` bench: the reset hold after the silent conversion of INN = 0, INP = 1.5 V at every corner, with the voltage across every device.
+   * - R26
+     - At ss, -40 C, 1.98 V with (INN, INP) = (0, 0.75 V) YP fell to -0.269 V after r3 while the StrongARM precharged its integration nodes to VDD, so the input pair saw about 2.25 V from gate to drain. The plates floated between the sampling switches opening and the MSB drivers engaging, and the bootstraps' turn-off pulled the input nodes down. The bootstrap's own hold device saw 2.23 to 2.28 V (bootstrap_stress).
+     - Serious
+     - In part. The comparator's input pair sits behind cascodes whose gates are on VREF, so its drains stay about a threshold below VREF, and the latch's stack nodes are held. The rest is listed (device_stress in ``signoff/pending``): the r3 edge, the bootstrap, the phase chain's kit cells and the plate drivers.
+     - ``edges`` bench: the peak and the 1 ns held voltage across every 1.8 V device of sar_analog at four in-range pairs; ``overrange`` bench for the holds and the in-range conversions on the whole converter. The row on them waits for every corner to hold.
+   * - R27
+     - Over-range pairs were held in their worst state: the third reset edge applied the first trial to the sample taken in reset, so YP held about -0.34 V to -0.68 V with the comparator precharged for as long as RST_N or EN stayed low, and the README bounded the inputs at abs(INP - INN) = 1.1 V.
+     - Serious
+     - The reset ends in a silent conversion of its sample, so the holds keep a converted code for every pair. The README states the whole input range and the first-trial excursion of an over-range conversion.
+     - ``overrange`` bench at every corner: rows overrange_clip (0 and 1023) and overrange_recovery (the in-range code after them against the same pair again), and the stress in the reset and idle holds and in the first trials; ``logic`` and ``logic_reset`` for the silent conversion.
    * - R28
      - The clean-clone sign-off took 213 minutes of CPU and 51 minutes on 8 cores, against 120 minutes of CPU and a machine that may have two cores. Every model and trimsearch seed simulated sar_analog's sampling edge and every block of the model path.
      - Serious

@@ -109,8 +109,8 @@ def test_read_raw_refuses_a_short_file(tmp_path):
         stress.read_raw(raw)
 
 
-def test_a_kit_cell_is_taken_as_held_for_a_nanosecond(tmp_path):
-    # The same inverter under a kit cell's name: a 0.2 ns kick to 2.3 V counts as its held level.
+def test_a_short_kick_is_held_at_the_level_around_it(tmp_path):
+    # A 0.2 ns kick to 2.3 V: its peak is 2.3 V, and for 1 ns it holds only the 1.8 V around it.
     (tmp_path / "cells.spice").write_text(CELL.replace("inv", "sky130_fd_sc_hd__inv_1"))
     deck = tmp_path / "bench.sp"
     deck.write_text('title\n.include "cells.spice"\nXdut a b vdd 0 pair\n.end\n')
@@ -120,6 +120,6 @@ def test_a_kit_cell_is_taken_as_held_for_a_nanosecond(tmp_path):
     write_raw(raw, {"time": time, "v(a)": np.full_like(time, 1.8), "v(xdut.mid)": mid,
                     "v(b)": np.full_like(time, 1.8), "v(vdd)": np.full_like(time, 1.8)})
     found = stress.figures(deck, raw)
-    assert found["kit_cell_peak_v"] == pytest.approx(2.3)
-    assert found["kit_cell_max_v"] == pytest.approx(1.8)
+    assert found["device_max_v"] == pytest.approx(2.3) and found["kit_cell_max_v"] == pytest.approx(2.3)
+    assert found["device_held_max_v"] == pytest.approx(1.8)
     assert found["own_device_max_v"] == 0.0 and found["thick_oxide_max_v"] == pytest.approx(2.3)
