@@ -20,38 +20,38 @@ V7 p7 in {step}
 V6 p6 in {step}
 V5 p5 in {step}
 Vs ps in {step}
-X9_0 in p9 gate 0 sample_switch
-X9_1 in p9 gate 0 sample_switch
-X9_2 in p9 gate 0 sample_switch
-X9_3 in p9 gate 0 sample_switch
-X9_4 in p9 gate 0 sample_switch
-X9_5 in p9 gate 0 sample_switch
-X9_6 in p9 gate 0 sample_switch
-X9_7 in p9 gate 0 sample_switch
-X9_8 in p9 gate 0 sample_switch
-X9_9 in p9 gate 0 sample_switch
-X9_10 in p9 gate 0 sample_switch
-X9_11 in p9 gate 0 sample_switch
-X9_12 in p9 gate 0 sample_switch
-X9_13 in p9 gate 0 sample_switch
-X9_14 in p9 gate 0 sample_switch
-X9_15 in p9 gate 0 sample_switch
-X8_0 in p8 gate 0 sample_switch
-X8_1 in p8 gate 0 sample_switch
-X8_2 in p8 gate 0 sample_switch
-X8_3 in p8 gate 0 sample_switch
-X8_4 in p8 gate 0 sample_switch
-X8_5 in p8 gate 0 sample_switch
-X8_6 in p8 gate 0 sample_switch
-X8_7 in p8 gate 0 sample_switch
-X7_0 in p7 gate 0 sample_switch
-X7_1 in p7 gate 0 sample_switch
-X7_2 in p7 gate 0 sample_switch
-X7_3 in p7 gate 0 sample_switch
-X6_0 in p6 gate 0 sample_switch
-X6_1 in p6 gate 0 sample_switch
-X5_0 in p5 gate 0 sample_switch
-Xs_0 in ps gate 0 sample_switch
+X9_0 in p9 gate on_b 0 vdd sample_switch
+X9_1 in p9 gate on_b 0 vdd sample_switch
+X9_2 in p9 gate on_b 0 vdd sample_switch
+X9_3 in p9 gate on_b 0 vdd sample_switch
+X9_4 in p9 gate on_b 0 vdd sample_switch
+X9_5 in p9 gate on_b 0 vdd sample_switch
+X9_6 in p9 gate on_b 0 vdd sample_switch
+X9_7 in p9 gate on_b 0 vdd sample_switch
+X9_8 in p9 gate on_b 0 vdd sample_switch
+X9_9 in p9 gate on_b 0 vdd sample_switch
+X9_10 in p9 gate on_b 0 vdd sample_switch
+X9_11 in p9 gate on_b 0 vdd sample_switch
+X9_12 in p9 gate on_b 0 vdd sample_switch
+X9_13 in p9 gate on_b 0 vdd sample_switch
+X9_14 in p9 gate on_b 0 vdd sample_switch
+X9_15 in p9 gate on_b 0 vdd sample_switch
+X8_0 in p8 gate on_b 0 vdd sample_switch
+X8_1 in p8 gate on_b 0 vdd sample_switch
+X8_2 in p8 gate on_b 0 vdd sample_switch
+X8_3 in p8 gate on_b 0 vdd sample_switch
+X8_4 in p8 gate on_b 0 vdd sample_switch
+X8_5 in p8 gate on_b 0 vdd sample_switch
+X8_6 in p8 gate on_b 0 vdd sample_switch
+X8_7 in p8 gate on_b 0 vdd sample_switch
+X7_0 in p7 gate on_b 0 vdd sample_switch
+X7_1 in p7 gate on_b 0 vdd sample_switch
+X7_2 in p7 gate on_b 0 vdd sample_switch
+X7_3 in p7 gate on_b 0 vdd sample_switch
+X6_0 in p6 gate on_b 0 vdd sample_switch
+X6_1 in p6 gate on_b 0 vdd sample_switch
+X5_0 in p5 gate on_b 0 vdd sample_switch
+Xs_0 in ps gate on_b 0 vdd sample_switch
 
 * SERIES RESISTOR AND TOP_RESET AT THE SAME LEVEL
 Vres r_end in {step}
@@ -95,6 +95,80 @@ Xt3 xl off 0 trim_switch
 Xt2 xl off 0 trim_switch
 Xt1 xl off 0 trim_switch
 Xt0 xl off 0 trim_switch
+
+* SAMPLING BANK WHILE HOLDING
+* One bank of 32 switches and its bootstrap off, the PMOS gates at VREF as in sar_analog; the input at
+* one end of the range and every plate driven to the other end
+Vhold_low hold_low 0 0
+Vhold_high hold_high 0 {vref}
+Xhold_boot0 hold_low hold_gate0 off vdd 0 bootstrap
+Xhold_boot1 hold_high hold_gate1 off vdd 0 bootstrap
+Xhold0_0 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_1 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_2 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_3 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_4 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_5 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_6 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_7 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_8 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_9 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_10 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_11 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_12 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_13 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_14 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_15 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_16 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_17 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_18 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_19 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_20 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_21 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_22 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_23 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_24 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_25 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_26 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_27 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_28 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_29 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_30 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold0_31 hold_low plate_high hold_gate0 vref 0 vdd sample_switch
+Xhold1_0 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_1 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_2 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_3 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_4 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_5 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_6 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_7 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_8 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_9 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_10 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_11 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_12 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_13 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_14 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_15 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_16 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_17 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_18 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_19 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_20 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_21 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_22 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_23 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_24 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_25 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_26 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_27 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_28 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_29 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_30 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Xhold1_31 hold_high plate_low hold_gate1 vref 0 vdd sample_switch
+Vplate_high plate_high 0 {vref}
+Vplate_low plate_low 0 0
 
 .tran 2n 3.1u
 .control
@@ -199,5 +273,14 @@ let droop_difference_na = vecmax(apart)*1e9
 echo "droop_difference_na = $&droop_difference_na"
 let xl_leak = abs(i(vxl))*1e9
 meas tran x_leak_na find xl_leak at=3.09u
+
+* Current out of each bank input in nA, bootstrap included; it flows only while the plates are driven
+meas tran hold_low_a find i(vhold_low) at=3.09u
+meas tran hold_high_a find i(vhold_high) at=3.09u
+let held = vector(2)
+let held[0] = abs(hold_low_a)
+let held[1] = abs(hold_high_a)
+let sample_bank_leak_na = vecmax(held)*1e9
+echo "sample_bank_leak_na = $&sample_bank_leak_na"
 .endc
 .end

@@ -53,44 +53,50 @@ Xc2 dac2 vss vss vdd vdd d2 sky130_fd_sc_hd__buf_2
 Xc1 dac1 vss vss vdd vdd d1 sky130_fd_sc_hd__buf_2
 Xc0 dac0 vss vss vdd vdd d0 sky130_fd_sc_hd__buf_2
 
+* SAMPLING PMOS GATES
+* The complement of sample on VREF for the PMOS halves of both banks.
+Xphase sample gate_bp gate_bn vref vss switch_phase
+Cwgatebp gate_bp vss 10f
+Cwgatebn gate_bn vss 10f
+
 * P SIDE
 * Drivers are repeated in proportion to their plates (four on 16 units, two on 8), so the big
 * groups settle with one time constant and a plate that holds is not dragged by its neighbours.
 * One sampling switch a capacitor unit, sixteen on the 16-unit group, behind one bootstrap.
 Xrp inp inp_s vss sample_resistor
 Xbp inp_s gate_p sample vdd vss bootstrap
-Xtbp9_0 inp_s bp9 gate_p vss sample_switch
-Xtbp9_1 inp_s bp9 gate_p vss sample_switch
-Xtbp9_2 inp_s bp9 gate_p vss sample_switch
-Xtbp9_3 inp_s bp9 gate_p vss sample_switch
-Xtbp9_4 inp_s bp9 gate_p vss sample_switch
-Xtbp9_5 inp_s bp9 gate_p vss sample_switch
-Xtbp9_6 inp_s bp9 gate_p vss sample_switch
-Xtbp9_7 inp_s bp9 gate_p vss sample_switch
-Xtbp9_8 inp_s bp9 gate_p vss sample_switch
-Xtbp9_9 inp_s bp9 gate_p vss sample_switch
-Xtbp9_10 inp_s bp9 gate_p vss sample_switch
-Xtbp9_11 inp_s bp9 gate_p vss sample_switch
-Xtbp9_12 inp_s bp9 gate_p vss sample_switch
-Xtbp9_13 inp_s bp9 gate_p vss sample_switch
-Xtbp9_14 inp_s bp9 gate_p vss sample_switch
-Xtbp9_15 inp_s bp9 gate_p vss sample_switch
-Xtbp8_0 inp_s bp8 gate_p vss sample_switch
-Xtbp8_1 inp_s bp8 gate_p vss sample_switch
-Xtbp8_2 inp_s bp8 gate_p vss sample_switch
-Xtbp8_3 inp_s bp8 gate_p vss sample_switch
-Xtbp8_4 inp_s bp8 gate_p vss sample_switch
-Xtbp8_5 inp_s bp8 gate_p vss sample_switch
-Xtbp8_6 inp_s bp8 gate_p vss sample_switch
-Xtbp8_7 inp_s bp8 gate_p vss sample_switch
-Xtbp7_0 inp_s bp7 gate_p vss sample_switch
-Xtbp7_1 inp_s bp7 gate_p vss sample_switch
-Xtbp7_2 inp_s bp7 gate_p vss sample_switch
-Xtbp7_3 inp_s bp7 gate_p vss sample_switch
-Xtbp6_0 inp_s bp6 gate_p vss sample_switch
-Xtbp6_1 inp_s bp6 gate_p vss sample_switch
-Xtbp5_0 inp_s bp5 gate_p vss sample_switch
-Xtsp_0 inp_s sp gate_p vss sample_switch
+Xtbp9_0 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_1 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_2 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_3 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_4 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_5 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_6 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_7 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_8 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_9 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_10 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_11 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_12 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_13 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_14 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp9_15 inp_s bp9 gate_p gate_bp vss vdd sample_switch
+Xtbp8_0 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_1 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_2 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_3 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_4 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_5 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_6 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp8_7 inp_s bp8 gate_p gate_bp vss vdd sample_switch
+Xtbp7_0 inp_s bp7 gate_p gate_bp vss vdd sample_switch
+Xtbp7_1 inp_s bp7 gate_p gate_bp vss vdd sample_switch
+Xtbp7_2 inp_s bp7 gate_p gate_bp vss vdd sample_switch
+Xtbp7_3 inp_s bp7 gate_p gate_bp vss vdd sample_switch
+Xtbp6_0 inp_s bp6 gate_p gate_bp vss vdd sample_switch
+Xtbp6_1 inp_s bp6 gate_p gate_bp vss vdd sample_switch
+Xtbp5_0 inp_s bp5 gate_p gate_bp vss vdd sample_switch
+Xtsp_0 inp_s sp gate_p gate_bp vss vdd sample_switch
 Xdp9a d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
 Xdp9b d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
 Xdp9c d9 msb_en msb_en_b bp9 vref vdd vss plate_driver
@@ -115,38 +121,38 @@ Xdp0 d0 vdd vss bp0 vref vdd vss plate_driver
 * Same array held at code 512: bit 9 at VREF, every other plate at VSS.
 Xrn inn inn_s vss sample_resistor
 Xbn inn_s gate_n sample vdd vss bootstrap
-Xtbn9_0 inn_s bn9 gate_n vss sample_switch
-Xtbn9_1 inn_s bn9 gate_n vss sample_switch
-Xtbn9_2 inn_s bn9 gate_n vss sample_switch
-Xtbn9_3 inn_s bn9 gate_n vss sample_switch
-Xtbn9_4 inn_s bn9 gate_n vss sample_switch
-Xtbn9_5 inn_s bn9 gate_n vss sample_switch
-Xtbn9_6 inn_s bn9 gate_n vss sample_switch
-Xtbn9_7 inn_s bn9 gate_n vss sample_switch
-Xtbn9_8 inn_s bn9 gate_n vss sample_switch
-Xtbn9_9 inn_s bn9 gate_n vss sample_switch
-Xtbn9_10 inn_s bn9 gate_n vss sample_switch
-Xtbn9_11 inn_s bn9 gate_n vss sample_switch
-Xtbn9_12 inn_s bn9 gate_n vss sample_switch
-Xtbn9_13 inn_s bn9 gate_n vss sample_switch
-Xtbn9_14 inn_s bn9 gate_n vss sample_switch
-Xtbn9_15 inn_s bn9 gate_n vss sample_switch
-Xtbn8_0 inn_s bn8 gate_n vss sample_switch
-Xtbn8_1 inn_s bn8 gate_n vss sample_switch
-Xtbn8_2 inn_s bn8 gate_n vss sample_switch
-Xtbn8_3 inn_s bn8 gate_n vss sample_switch
-Xtbn8_4 inn_s bn8 gate_n vss sample_switch
-Xtbn8_5 inn_s bn8 gate_n vss sample_switch
-Xtbn8_6 inn_s bn8 gate_n vss sample_switch
-Xtbn8_7 inn_s bn8 gate_n vss sample_switch
-Xtbn7_0 inn_s bn7 gate_n vss sample_switch
-Xtbn7_1 inn_s bn7 gate_n vss sample_switch
-Xtbn7_2 inn_s bn7 gate_n vss sample_switch
-Xtbn7_3 inn_s bn7 gate_n vss sample_switch
-Xtbn6_0 inn_s bn6 gate_n vss sample_switch
-Xtbn6_1 inn_s bn6 gate_n vss sample_switch
-Xtbn5_0 inn_s bn5 gate_n vss sample_switch
-Xtsn_0 inn_s sn gate_n vss sample_switch
+Xtbn9_0 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_1 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_2 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_3 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_4 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_5 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_6 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_7 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_8 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_9 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_10 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_11 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_12 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_13 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_14 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn9_15 inn_s bn9 gate_n gate_bn vss vdd sample_switch
+Xtbn8_0 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_1 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_2 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_3 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_4 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_5 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_6 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn8_7 inn_s bn8 gate_n gate_bn vss vdd sample_switch
+Xtbn7_0 inn_s bn7 gate_n gate_bn vss vdd sample_switch
+Xtbn7_1 inn_s bn7 gate_n gate_bn vss vdd sample_switch
+Xtbn7_2 inn_s bn7 gate_n gate_bn vss vdd sample_switch
+Xtbn7_3 inn_s bn7 gate_n gate_bn vss vdd sample_switch
+Xtbn6_0 inn_s bn6 gate_n gate_bn vss vdd sample_switch
+Xtbn6_1 inn_s bn6 gate_n gate_bn vss vdd sample_switch
+Xtbn5_0 inn_s bn5 gate_n gate_bn vss vdd sample_switch
+Xtsn_0 inn_s sn gate_n gate_bn vss vdd sample_switch
 Xdn9a vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
 Xdn9b vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
 Xdn9c vdd msb_en msb_en_b bn9 vref vdd vss plate_driver
