@@ -1,13 +1,8 @@
 .subckt fall_delay in out vdd vss
 * A falling input reaches out about 30 ns late at tt, a rising one within a nanosecond. The weak
 * PMOS charges 80 fF; the strong NMOS empties it.
-* The long device's gate sits at ground and a minimum switch below it takes the input, so the
-* input edge no longer reaches the slow node through 14 fF of gate.
-* 0.42/0.15: switch between the weak pull-up and the slow node
-XMP slow in tail vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 * 0.42/4: weak pull-up, about 30 ns into the slow node at tt
-XML tail vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
+XMP slow in vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 * 1/0.15: empties the slow node in under a nanosecond
 XMN slow in vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1

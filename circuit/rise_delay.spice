@@ -1,14 +1,8 @@
 .subckt rise_delay in out vdd vss
 * A rising input reaches out a few nanoseconds late (about 5 ns at tt), a falling one within a
 * nanosecond. The weak NMOS empties 50 fF; the strong PMOS fills it.
-* The long device's gate sits at VDD and a minimum switch above it takes the input, so the
-* input edge no longer reaches the slow node through 14 fF of gate. Gated by the input itself,
-* it lifted the slow node 0.09 V above VDD at 1.98 V.
-* 0.42/0.15: switch between the slow node and the weak pull-down
-XMN slow in tail vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 * 0.42/4: weak pull-down, about 5 ns from 50 fF at tt
-XML tail vdd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
+XMN slow in vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0
 * 1/0.15: fills the slow node in under a nanosecond
 XMP slow in vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1

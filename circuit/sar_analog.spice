@@ -4,75 +4,42 @@
 * PHASES
 * At r0 top_reset closes while every driver still holds the code. The MSB and S drivers let go
 * about 30 ns later, once both top plates have reached INN through the 2 kOhm source, and the
-* sampling switches close about 2 ns after that. The LSB plates stay at the code until r1,
+* sampling switches close 5 ns after that. The LSB plates stay at the code until r1,
 * by which time top_reset holds X at ground. At r3 top_reset opens first, then the sampling
-* switches, and the MSB and S drivers take their plates while the switch gates empty, so no
-* plate floats while another moves.
-* Every gate input of the chain sits behind 5 kOhm of poly and at least 50 fF. Driven
-* by edges of 50 ps, the kit cells here overshot their rails and put up to 2.37 V across their
-* devices at 1.98 V, most of it on the internal nodes of dlygate4sd3_1, nand2_2 and buf_8,
-* which the chain no longer uses.
-Xir1r top_rst rst_in vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xir1c rst_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xir1 rst_in vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_4
-Xbr1r rst_b rst_b_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xbr1c rst_b_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xbr1 rst_b_slow vss vss vdd vdd rst sky130_fd_sc_hd__inv_4
+* switches, and every MSB and S driver takes its plate at once 5 ns later, so no plate floats
+* while another moves.
+* buf_8 and inv_8 for about 0.5 pF of switch gates
+Xbr0 top_rst vss vss vdd vdd rst_a sky130_fd_sc_hd__buf_2
+Xbr1 rst_a vss vss vdd vdd rst sky130_fd_sc_hd__buf_8
+Xir1 rst_a vss vss vdd vdd rst_b sky130_fd_sc_hd__inv_8
 
-* Slow edges: 30 ns at r0 for the top plates, then the rise_delay from the drivers to the
-* sampling switches. The r3 edges pass both delay cells within a nanosecond.
-Xdt0r track track_in vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdt0c track_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xdt0 track_in vss vss vdd vdd track_b sky130_fd_sc_hd__inv_4
-Xdt00r track_b track_b_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdt00c track_b_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xdt00 track_b_slow track_bd vdd vss fall_delay
-Xdt01r track_bd track_bd_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdt01c track_bd_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xdt01 track_bd_slow vss vss vdd vdd track_f sky130_fd_sc_hd__inv_4
-Xdt02r track_f track_f_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdt02c track_f_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xdt02 track_f_slow track_s vdd vss rise_delay
-Xst1r track_s track_s_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xst1c track_s_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xst1 track_s_slow vss vss vdd vdd sample_b sky130_fd_sc_hd__inv_4
-Xst2r sample_b sample_b_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xst2c sample_b_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xst2 sample_b_slow vss vss vdd vdd sample sky130_fd_sc_hd__inv_4
+* Slow edges: 30 ns at r0 for the top plates, 5 ns at both edges between the sampling switches
+* and the drivers, while the bootstrapped gates empty
+Xdd0 drive drive_f vdd vss fall_delay
+Xdd00 drive_f drive_s vdd vss rise_delay
+Xdt0 track vss vss vdd vdd track_b sky130_fd_sc_hd__inv_4
+Xdt00 track_b track_bd vdd vss fall_delay
+Xdt01 track_bd vss vss vdd vdd track_f sky130_fd_sc_hd__inv_4
+Xdt02 track_f track_s vdd vss rise_delay
+Xdt1 track_s vss vss vdd vdd track_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt2 track_d1 vss vss vdd vdd track_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt3 track_d2 vss vss vdd vdd track_d3 sky130_fd_sc_hd__dlygate4sd3_1
+Xdt4 track_d3 vss vss vdd vdd track_d4 sky130_fd_sc_hd__dlygate4sd3_1
+Xst1 track_d2 track_d4 vss vss vdd vdd sample_b sky130_fd_sc_hd__nand2_2
+Xst2 sample_b vss vss vdd vdd sample sky130_fd_sc_hd__inv_4
 
-* At r3 the drivers follow the sampling switches by two inverters behind 150 fF each, while
-* the switch gates are still emptying (0.2 ns at ff, 125 C and 0.3 ns at ss, -40 C, both at
-* 1.98 V), so the plates neither float nor are driven through fully closed switches. The
-* rise_delay that stood here left the plates floating for 5 ns, and taking the plates before
-* the sampling switches opened lifted YP to 2.03 V. A second rise_delay on track, tried for a
-* longer gap at r0, closed the sampling switches 5 ns later and left YP 20 mV lower when the
-* plates moved to the input.
-Xdd0r drive drive_in vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdd0c drive_in vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xdd0 drive_in drive_f vdd vss fall_delay
-Xdd1r drive_f drive_f_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdd1c drive_f_slow vss sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
-Xdd1 drive_f_slow vss vss vdd vdd drive_d1 sky130_fd_sc_hd__inv_4
-Xdd2r drive_d1 drive_d1_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xdd2c drive_d1_slow vss sky130_fd_pr__cap_mim_m3_1 W=8.66 L=8.66
-Xdd2 drive_d1_slow vss vss vdd vdd drive_s sky130_fd_sc_hd__inv_4
-Xen1r drive_s drive_s_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xen1c drive_s_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xen1 drive_s_slow vss vss vdd vdd msb_en_early_b sky130_fd_sc_hd__inv_4
-Xen2r msb_en_early_b msb_en_early_b_slow vss sky130_fd_pr__res_high_po_0p35 L=4.5 mult=1
-Xen2c msb_en_early_b_slow vss sky130_fd_pr__cap_mim_m3_1 W=5 L=5
-Xen2 msb_en_early_b_slow vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
-* The pull-downs take their enable about 0.1 ns after the pull-ups, because the NAND of the
+Xdd1 drive_s vss vss vdd vdd drive_d1 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd2 drive_d1 vss vss vdd vdd drive_d2 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd3 drive_d2 vss vss vdd vdd drive_d3 sky130_fd_sc_hd__dlygate4sd3_1
+Xdd4 drive_d3 vss vss vdd vdd drive_d4 sky130_fd_sc_hd__dlygate4sd3_1
+Xen1 drive_d2 drive_d4 vss vss vdd vdd msb_en_early_b sky130_fd_sc_hd__nand2_2
+Xen2 msb_en_early_b vss vss vdd vdd msb_en sky130_fd_sc_hd__inv_4
+* The pull-downs take their enable three gates after the pull-ups, because the NAND of the
 * pull-up side is slower than the NOR of the pull-down side; bit 9 was dragged down with the
-* falling plates when they shared one enable. One inverter behind 1 kOhm and 30 fF replaces
-* three unloaded inv_4, whose light nodes overshot the rails by 0.1 V at 1.98 V.
-Xen3r msb_en msb_en_slow vss sky130_fd_pr__res_high_po_0p35 L=0.9 mult=1
-Xen3c msb_en_slow vss sky130_fd_pr__cap_mim_m3_1 W=4 L=4
-Xen3 msb_en_slow vss vss vdd vdd msb_en_b sky130_fd_sc_hd__inv_4
-* 100 fF on rst and sample holds them within the rails while the bootstraps' input stages
-* switch and kick back through their gates.
-Xbr1l rst vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
-Xst2l sample vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+* falling plates when they shared one enable.
+Xen3 msb_en vss vss vdd vdd msb_en_d1 sky130_fd_sc_hd__inv_4
+Xen4 msb_en_d1 vss vss vdd vdd msb_en_d2 sky130_fd_sc_hd__inv_4
+Xen5 msb_en_d2 vss vss vdd vdd msb_en_b sky130_fd_sc_hd__inv_4
 
 * CODE
 Xc9 dac9 vss vss vdd vdd d9 sky130_fd_sc_hd__buf_2
