@@ -177,7 +177,7 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
    * - R26
      - At ss, -40 C, 1.98 V with (INN, INP) = (0, 0.75 V) YP fell to -0.269 V after r3 while the StrongARM precharged its integration nodes to VDD, so the input pair saw about 2.25 V from gate to drain. The plates floated between the sampling switches opening and the MSB drivers engaging, and the bootstraps' turn-off pulled the input nodes down. The bootstrap's own hold device saw 2.23 to 2.28 V (bootstrap_stress).
      - Serious
-     - In part. The comparator's input pair sits behind cascodes whose gates are on VREF, so its drains stay about a threshold below VREF, and the latch's stack nodes are held. The rest is listed (device_stress in ``signoff/pending``): the r3 edge, the bootstrap, the phase chain's kit cells and the plate drivers.
+     - In part. The comparator's input pair sits behind cascodes whose gates are on VREF, so its drains stay below VREF, the latch's stack nodes are held, and the plate drivers' gates and the sampling switches' PMOS phase run from VREF. A rework of the bootstrap's turn-off and of the phase chain, which closed most of the float and the bootstrap's stress, was taken back because with the other changes it took the lowest node past -0.2 V (design notes). The float at r3, the bootstrap, the phase chain's kit cells and the X switch of top_reset are listed (device_stress and bootstrap_stress in ``signoff/pending``).
      - ``edges`` bench: the peak and the 1 ns held voltage across every 1.8 V device of sar_analog at four in-range pairs; ``overrange`` bench for the holds and the in-range conversions on the whole converter. The row on them waits for every corner to hold.
    * - R27
      - Over-range pairs were held in their worst state: the third reset edge applied the first trial to the sample taken in reset, so YP held about -0.34 V to -0.68 V with the comparator precharged for as long as RST_N or EN stayed low, and the README bounded the inputs at abs(INP - INN) = 1.1 V.
@@ -189,6 +189,11 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
      - Serious
      - A seed simulates only the blocks whose draw moves a figure that its own bench's rows read: the array weights, the noise and the droop everywhere, the sampling edge and the comparator threshold only for the offset row at tt, and no offset in the tester's search. The noise deck's transient step went from 5 ps to 20 ps (0.002% on the estimate). The converter decks could not be made faster without moving codes (design notes).
      - ``make draws`` (two samples at tt and ff_hot, what each block's draw moves); ``.ci/run`` on a clean clone under ``time``, with the CPU minutes by bench from ``bench/run_time.py`` in the design notes.
+   * - R30
+     - The sampling switches were lone bootstrapped NMOS devices, where the specification lists transmission gates.
+     - Minor
+     - Each sampling switch is a transmission gate: the NMOS half keeps its bootstrapped gate and a minimum PMOS half takes the complement of sample from a buffer on VREF (switch_phase), so an off PMOS sees at most VREF and its turn-off charge opposes the NMOS charge on the plate.
+     - ``switches`` bench over 0 to 1.5 V at ss_cold (the time constant of every group and of the loop); the transistor sine at ss_cold (doc/sine.md).
    * - R31
      - At 125 C and 1.62 V the codes bench took YP to -0.365 V at the first r0, because the reset step flip-flops start unknown and a start with the second step set goes straight to the hold with top_reset open.
      - Minor

@@ -14,11 +14,18 @@ LSB-array node lowers the LSB array's weight in steps of about 0.2 LSB (scale-do
 production tester sets the TRIM pins from the converter's own codes, by the search in
 `model/trim.py`.
 
-Every sampling switch and the top-plate reset are standard-Vt NMOS devices whose gates a
-bootstrap lifts to the input plus about 0.94 VDD, so their resistance is flat over 0 to 1.5 V
-and their leakage stays low at 125 C. There is one sampling switch a capacitor unit, behind a
-10 kOhm poly resistor a bank, and one bootstrap for each bank and one for both top-plate
-resets. The plate drivers run from VREF and are repeated in proportion to their plates. The
+Each sampling switch is a transmission gate whose NMOS gate a bootstrap lifts to the input plus
+about 0.94 VDD. A standard-Vt gate on plain VDD and VSS has a dead zone near mid-range at ss,
+-40 C, 1.62 V, where the input is too high for the NMOS, whose threshold rises with body effect,
+and too low for the PMOS. The bootstrap keeps the NMOS overdrive nearly constant at every level,
+so one switch a capacitor unit gives a flat resistance over 0 to 1.5 V and every group tracks
+with the same time constant. The minimum PMOS half takes the complementary phase from a buffer
+on VREF, so it is off at VREF rather than VDD. It adds conductance near the top of the range and
+opposes the NMOS charge on the plates at turn-off. The top-plate reset is a standard-Vt NMOS on a
+bootstrapped gate too, whose leakage stays low at 125 C. There is one sampling switch a capacitor
+unit, behind a 10 kOhm poly resistor a bank, and one bootstrap for each bank and one for both
+top-plate resets. The plate drivers run from VREF, gates included, and are repeated in
+proportion to their plates. The
 CDAC unit array is drawn (`layout/cdac_array.tcl`), and every converter bench simulates its
 extracted netlist.
 
@@ -54,8 +61,17 @@ could leave track and top_reset apart for a cycle. The routed sar_ctrl needs 3.5
 (`bash flow/run_flow.sh` prints this window). A synchroniser was not added because it would move
 the start of every conversion and the end of every reset by an edge.
 
-Full accuracy holds for abs(INP - INN) up to 0.75 V. A difference above 1.1 V is outside the
-operating conditions.
+Each input may take any level from 0 to 1.5 V, and any pair is a valid operating point. Full
+accuracy holds for abs(INP - INN) up to 0.75 V. Beyond it the code clips to 0 or 1023 and the
+next in-range conversion is exact: in the overrange bench (schematic front end, extracted array)
+INN = 0 V with INP = 1.5 V reads 1023 and the reverse reads 0, and an in-range pair converted
+after them and a two-cycle idle hold reads the same code as the same pair converted again, at
+tt, ss_cold and ff_hot. For the one cycle from r3 to r4 of an over-range conversion the P top
+plate sits at about (1 - α) V(INN) + α (0.75 V - (V(INP) - V(INN))), near -0.68 V or 2.18 V at
+the extremes, and the comparator's input pair then sees up to 2.15 V and top_reset up to 2.18 V
+(overrange bench, worst of the three corners). Each later trial halves the excursion. The reset
+and idle holds keep a converted code, so no pair leaves its first trial on the top plates while
+the converter waits.
 
 ## Results
 

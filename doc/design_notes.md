@@ -76,14 +76,16 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 
 The edges and overrange benches now read the largest gate-source, gate-drain and drain-source voltage of every MOSFET in the block (bench/stress.py, from the run's raw file), so a node row is no longer the only stress figure. Runs are `signoff sim signoff/giasplitsar.toml edges --corner CORNER` and `overrange --corner CORNER` on the schematic front end with the extracted array.
 
-- **The comparator's input pair saw VDD less the top plate.** While the StrongARM precharges, the pair's drains sit at VDD, and at INN = 0 the top plates sit at ground, so at 1.98 V the pair is at its rating before anything moves and any dip of YP or YN puts it over. A low-Vt cascode with its gate at VDD between each input device and its integration node was tried first: at ff_hot the cascode leaked the drain up to about 1.9 V over the precharge, and the pair still read 2.07 V with YP at -0.17 V at r3. A standard-Vt 8/0.15 cascode holds the drain about a threshold lower and read 1.98 V there, with the r3 dip still in. At ss_cold the decision at a 0.68 V common mode takes 10.5 ns against 8.9 ns, and the noise estimate is 134 uV against 135 uV (comparator and comparator_noise benches, schematic).
+- **The comparator's input pair saw VDD less the top plate.** While the StrongARM precharges, the pair's drains sit at VDD, and at INN = 0 the top plates sit at ground, so at 1.98 V the pair is at its rating before anything moves and any dip of YP or YN puts it over. A cascode with its gate at VDD between each input device and its integration node was tried first: low-Vt, it let the drain creep up to about 1.9 V over a long precharge at ff_hot and the pair read 2.07 V with YP at -0.17 V at r3; standard-Vt, the drain still reached 1.96 V in the overrange bench at ff_hot. The cascodes' gates now sit at VREF, which holds the drains a threshold below 1.5 V. At ss_cold the decision at a 0.68 V common mode takes 10.3 ns against 8.9 ns and the noise estimate is 133 uV against 135 uV, and at ff_hot 4.0 ns and 277 uV (comparator and comparator_noise benches, schematic).
 - **The comparator's latch held a stack node below ground.** In the overrange bench at tt the lower NMOS of each SR-latch NAND left its stack node floating once q_b or q fell, and the node sat below ground for about 450 ns, which put 2.01 V across the upper device. A minimum PMOS pull-up on each stack node held it at VDD, where the next kick took it 0.08 V above VDD at ff_hot (2.06 V from drain to source on the lower device for 80 ns). A minimum NMOS follower from VDD, gated by the latch output that is high while the lower device is off, now holds the node a threshold below VDD.
 - **The reset held the first trial of its own sample (B6, R27).** The reset ended as r3 does and then held that state, so an over-range pair kept YP near -0.68 V or 2.18 V for as long as the reset lasted. Closing top_reset over the first trial and opening it again (two more reset steps) was considered and not built, because closing it onto YP at -0.68 V would put INN + VDD on the gate of top_reset with its drain still below ground. The reset now ends in a silent conversion of its sample, which decides every bit and publishes nothing, and the plates then hold its code as after any conversion. The first conversion after power-up starts at the thirteenth clock edge instead of the fourth. The overrange bench at tt reads 0 and 1023 for the two over-range pairs and the same code (300) for the in-range pair after them and again after that.
 - **The gate-level smoke deck skipped a cycle after the silent conversion.** On the synthesised netlist of kit transistors with a 0.5 ns step limit, the cycle counter of the first conversion after the silent one jumped from 3 to 4 in one step and published 512 instead of 300. With 0.1 ns the deck gives 300, and it now holds the step at 0.1 ns. The Icarus gate-level bench passes either way.
 - **The codes bench moved a code with a 20 ns step ceiling.** The ceiling of 214a9e7 took code_0 at tt from 250 to 249 (the model's code) together with device bypass, while each option alone left all eight codes as they were. The codes bench keeps the 5 ns ceiling with bypass, and the other converter decks keep both.
-- **The kit's standard cells kick past the rails at every edge.** In the edges bench at tt an internal node of sky130_fd_sc_hd__dlygate4sd3_1 (the output of its L = 0.5 inverter) dips to -0.39 V for about 100 ps as its input falls in 60 ps, and the input buffers of the converter show 2.07 V for 50 ps. These are the cells' own Miller kicks, so a kit cell's figure is the largest voltage it holds for 1 ns, and its peak is printed beside it. A stack node of the nand2_2 cells in the phase chain holds 2.1 V for about 450 ns at ff_hot, which that figure keeps.
+- **Internal nodes kick past the rails at every edge.** In the edges bench at tt an internal node of sky130_fd_sc_hd__dlygate4sd3_1 (the output of its L = 0.5 inverter) dips to -0.39 V for about 100 ps as its input falls in 60 ps, the code buffers' outputs overshoot VDD at each code step, and at ff_hot the comparator's outputs rise 0.13 V above VDD for about a nanosecond at each clock edge, the precharge PMOS's charge as it turns off (a slower clock edge or 18 fF on each output cut that to 0.05 V, which still passes the rating at 1.98 V). With the supply at the rating such kicks cannot be taken to zero, so the stress figures give each device's peak and the level it holds for 1 ns beside it. A stack node of the nand2_2 cells in the phase chain holds 2.2 V for about 450 ns at ff_hot, which the held figure keeps.
+- **Plate-driver pull-up leaked into the tracking plates at ff, 125 C, 1.62 V.** The standard-Vt 8/0.15 output PMOS, held off by only VDD - VREF = 0.12 V, leaked about 1.1 uA a bank through the sampling resistors, and the codes there read 2.30 LSB after the fit and 6 codes from the model. A high-Vt 10.5/0.15 pull-up alone fixed the codes but turned on late at r3 (YP -0.211 V at ss_cold). A high-Vt pull-up behind a 1.26-wide NAND on VDD led so far that YP overshot by 0.55 V at ss_cold. The kept driver runs its NAND and NOR from VREF, so the high-Vt pull-up is held off at VREF (about 0.5 nA at ff, 125 C) and turns on as early as the standard one did, and no stack node or output gate passes VREF: codes at ff_hot with 1.62 V 0.465 LSB and 0 codes from the model, codes at tt 0.312 LSB with 250 960 119 899 449 999 600 60, edges at ss_cold -0.112 V (`codes --corner ff_hot --at vdd=1.62`, `codes --corner tt`, `edges --corner ss_cold`, schematic front end, extracted array). Its inputs still take the kit buffers' overshoot on 1.8 V gates (2.07 V peak at ff_hot, well under a nanosecond). A version with 5 V input inverters took every driver device under 1.98 V at its peak, but doubled the driver to 20 devices, cost the codes bench 22 to 24 % more CPU and raised the supply current to 11.44 uA, so it was not kept. Thick-oxide NAND and NOR gates driving the output stage directly slowed at 1.62 V and took YP to -0.243 V at r3.
+- **Sampling switches as transmission gates (R30).** Each switch is the bootstrapped 0.42/0.15 NMOS with a 0.42/0.15 PMOS beside it. The minimum PMOS was the flattest: at ss_cold the spread of the group time constants over 0 to 1.5 V was 0.040, 0.057, 0.074 and 0.092 ns for PMOS widths of 0.42, 0.84, 1.26 and 2 um, against 0.057 ns for the NMOS alone (switches bench). The PMOS gates take the complement of sample from a buffer on VREF (switch_phase), so an off PMOS sees at most VREF plus a plate's dip below ground rather than VDD. Its first stage takes sample on 5 V devices, because sample overshoots VDD by about 50 mV as it falls. At r3 the PMOS opens within 0.03 ns (ff_hot) to 0.14 ns (ss_cold) of the NMOS and cut the plate kick from -92 to -56 mV at ff_hot; at r0 it closes 0.2 to 0.86 ns ahead of the NMOS, which took the S switch's NMOS from 2.018 V to under the rating. Attempts that did not stand: a kit buf_2 into two inv_4 on VREF (2.03 V on the buffer at ff_hot, both stages overshoot as sample falls); small 5 V first-stage devices (the PMOS opened 0.2 ns after the NMOS); a 10 fF capacitor on the first stage's output (the PMOS opened 0.32 ns late at ss_cold and the kick grew from -38 to -54 mV). A PMOS held off at VREF has no gate overdrive, so a bank of 32 leaks 92 nA at ff_hot and 237 nA at ff_hot with 1.62 V while the converter holds, against 2 nA for the NMOS alone (switches bench, sample_bank_leak_na). The current flows between the input pin and the driven plates, so it loads the source and settles in the first nanoseconds of tracking. A high-Vt PMOS half leaked 2.5 to 4.3 nA with a 0.044 ns spread, on the earlier buffer only and without a codes run, so it was not taken. The full transistor sine at ss_cold gave 61.4 dB noise-free against the model's 60.8 dB on the first transmission-gate build (commit 7ddb27d of that work, before the bootstrap and phase-chain changes), with harmonics h2 to h5 at -83.3, -75.4, -83.3 and -92.7 dBc.
 - **top_reset as a 5 V device.** At r0 with INN = 1.5 V the top_reset gate reaches INN + VDD while the top plate still sits about 0.68 V below INN, and the 1.8 V 4/0.5 device read 2.05 V from gate to drain for 4.7 ns at ff_hot. An 8/0.5 nfet_g5v0d10v5 had 907 Ohm at ss_cold, but leaked 0.95 nA at ff_hot with 0.68 V across it against 0.12 nA (switches bench), far over the droop budget, so it was not kept.
-- **X below ground at r1 while the X switch is on.** When the LSB plates of code 1023 return to VSS at r1, X dips to -0.27 V for about 2 ns through the 70 Ohm switch (edges bench at ff_hot, pair INN = 0.75 V, INP = 1.5 V), which puts 2.13 V from gate to drain on that switch.
+- **X below ground at r1 while the X switch is on.** When the LSB plates of code 1023 return to VSS at r1, X dips to -0.27 V for about 2 ns through the 70 Ohm switch (edges bench at ff_hot, pair INN = 0.75 V, INP = 1.5 V), which puts 2.13 V from gate to drain on that switch. LSB drivers with a 0.42 um pull-down cut the dip to -0.08 V, but an LSB plate held at VSS then dipped to -0.198 V at r0 in the codes bench at tt, as X fell, and the X switch's turn-off at r3 kept 2.008 V for 1 ns, so they were not kept. Open.
 
 ## Layout
 
