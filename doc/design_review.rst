@@ -237,3 +237,9 @@ at 1.62 V and 1.98 V) on the schematic, worst over 0 to 1.5 V:
 At ff, 125 C the least ratio is 7.8 (1.62 V) and 10.4 (1.98 V). Each top_reset switch leaks
 0.12 nA, worst at INN = 0, and XP with its four off trim switches 1.7 nA, against 0.2 nA and
 4.6 nA.
+
+The table is the NMOS switch of the first bootstrapped build. With the transmission gates the
+same bench at ss_cold gives a group spread of 0.040 ns, a loop spread of 0.034 ns and a loop of
+14.4 kOhm, and at ff_hot a group spread of 0.028 ns. top_reset and XP leak as before, and a
+sampling bank of 32 gates leaks 92 nA at ff_hot (237 nA at 1.62 V) between the input and the
+driven plates while the converter holds, against 2 nA for the NMOS alone (design notes).

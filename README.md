@@ -56,8 +56,8 @@ INN ─┤                          comparator (StrongARM and SR latch) ── s
 
 EN and RST_N are not synchronised inside the converter, so they must come from logic clocked by
 CLK. Each of them reaches several phase flip-flops, and an edge inside the setup and hold window
-could leave track and top_reset apart for a cycle. The routed sar_ctrl needs 3.5 ns (EN) and
-4.8 ns (RST_N) of setup at its slow corner and no hold at either corner, at the CLK pin
+could leave track and top_reset apart for a cycle. The routed sar_ctrl needs 3.7 ns (EN) and
+4.6 ns (RST_N) of setup at its slow corner and no hold at either corner, at the CLK pin
 (`bash flow/run_flow.sh` prints this window). A synchroniser was not added because it would move
 the start of every conversion and the end of every reset by an edge.
 
@@ -75,43 +75,46 @@ the converter waits.
 
 ## Results
 
-Every figure below comes from the whole `signoff run signoff/giasplitsar.toml` of `.ci/run` on a
-clean clone of commit c4cce81. The analog front end is simulated from its schematic (kit
-transistors and MIM capacitors, with estimated wire loads outside the array), the CDAC array from
-its Magic extraction, and the logic as RTL in ngspice's d_cosim behind kit buffers, except in the
-supply bench, where it is the synthesised netlist of kit cells. The sign-off tool labels the
-converter rows "on the schematic" even where they simulate the extracted array. The model rows
-run 20 fixed mismatch seeds at each corner.
+Every figure below comes from the spec stage of the whole `signoff run signoff/giasplitsar.toml`
+of `.ci/run` on a clean clone of commit 15a6410 (the fault stage of that run stopped on a planted
+patch that no longer applied to the RTL, and the rerun is in the design notes, CI time). The analog
+front end is simulated from its schematic (kit transistors and MIM capacitors, with estimated wire
+loads outside the array), the CDAC array from its Magic extraction, and the logic as RTL in
+ngspice's d_cosim behind kit buffers, except in the supply bench, where it is the synthesised
+netlist of kit cells. The sign-off tool labels the converter rows "on the schematic" even where
+they simulate the extracted array. The model rows run 20 fixed mismatch seeds at each corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Error of eight DC codes (INN = 0 to 1.5 V) after offset and gain removal | 1 LSB (tt), 2 LSB | 0.31 LSB | 0.31 LSB | 0.46 LSB | codes, schematic front end, extracted array |
-| The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 2.93 LSB (missed) | 1.34 LSB | codes_1msps, the same |
-| Model codes against transistor codes | 1 LSB | 1 | 1 | 0 | codes, model against the same |
-| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.958 to 1.249 | 0.938 to 1.195 | 0.859 to 1.202 | dacstep, extracted array |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of a code near 430 at INN = 1.5 V, 0 at 0.75 V and 1023 at 0 | 30 uA | 11.0 uA | | | supply, schematic, logic as kit transistors |
+| Error of eight DC codes (INN = 0 to 1.5 V) after offset and gain removal | 1 LSB (tt), 2 LSB | 0.58 LSB | 0.31 LSB | 0.57 LSB | codes, schematic front end, extracted array |
+| The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 3.71 LSB (missed) | 1.34 LSB | codes_1msps, the same |
+| Model codes against transistor codes | 1 LSB | 1 | 1 | 1 | codes, model against the same |
+| DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.957 to 1.254 | 0.939 to 1.201 | 0.856 to 1.209 | dacstep, extracted array |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of a code near 430 at INN = 1.5 V, 0 at 0.75 V and 1023 at 0 | 30 uA | 11.4 uA | | | supply, schematic, logic as kit transistors |
 | Trim code against the best code, 20 seeds | 1 step | 0 | 0 | 0 | trimsearch, model from block simulations |
-| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.2 dB | model, with .noise estimates |
-| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.44 LSB | 0.64 LSB | model |
-| Converter offset, 20 seeds, worse of INN = 0 and 1.5 V (reported) | none | -11.0 to 4.2 LSB | | | model |
+| SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.3 dB | model, with .noise estimates |
+| Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.43 LSB | 0.64 LSB | model |
+| Converter offset, 20 seeds, worse of INN = 0 and 1.5 V (reported) | none | -11.2 to 4.1 LSB | | | model |
 | CDAC array area (reported) | none | 18308 um2 | | | layout |
-| Lowest node voltage while converting (project row) | -0.2 V | -0.184 V | -0.179 V | -0.190 V | codes, the same |
-| Highest node voltage above VDD (project row) | 0.2 V | -0.200 V | -0.035 V | -0.341 V | codes, the same |
-| Nodes with RST_N asserted in cycle 12 (project rows) | -0.2 V, VDD + 0.2 V | -0.146 V, VDD - 0.210 V | | | reset_conversion, the same |
+| Lowest node voltage while converting (project row) | -0.2 V | -0.186 V | -0.186 V | -0.190 V | codes, the same |
+| Highest node voltage above VDD (project row) | 0.2 V | -0.163 V | 0.016 V | -0.326 V | codes, the same |
+| Nodes with RST_N asserted in cycle 12 (project rows) | -0.2 V, VDD + 0.2 V | -0.136 V, VDD - 0.203 V | | | reset_conversion, the same |
+| Over-range pairs that do not clip to 1023 and 0, in-range code after them against the same pair again (project rows) | 0, 0 LSB | 0, 0 | 0, 0 | 0, 0 | overrange, the same |
 | Logic testbench failures, unknown outputs after reset | 0 | 0, 0 | | | logic, logic_reset (RTL in Icarus) |
-| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.77 ns, 0.25 ns, 0 | | | flow (stock OpenROAD flow) |
+| Routed sar_ctrl: slack slow, slack fast, violations | 0 ns, 0 ns, 0 | 0.76 ns, 0.26 ns, 0 | | | flow (stock OpenROAD flow) |
 
 The array alone (signoff/cdac_array.toml, kind analog) has zero DRC errors, an LVS match and MSB
 steps within 0.15 LSB of 1 LSB at its best trim code on the extracted netlist. The codes pairs
 sit a quarter LSB from a transition, so a converter without error reads 0.31 LSB. The stretch row
 at 1 MS/s is missed at ss_cold and gates nothing. The comparator noise in the SNDR row is an
 estimate from .noise (ngspice has no periodic noise analysis), the sampling noise is still kT/C of a
-fixed 1.75 pF, and the SNDR tone of the model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end,
-extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at ff_hot against the model's
-60.9, 60.8 and 60.8 dB (Transistor sine, recorded runs). At the crossings the codes bench misses
-at ff, 125 C, 1.62 V and the lowest node misses at three crossings (Crossings, recorded runs).
-The run took 26.2 minutes and 122.7 minutes of CPU on 8 cores, 2.7 minutes over the 120 that CI
-may spend (CI time, design notes).
+fixed 1.75 pF, and the SNDR tone of the model is not near Nyquist yet. Transistor sines near Nyquist (noise-free, schematic front end
+with the NMOS switches, extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold and 61.5 dB at
+ff_hot against the model's 60.9, 60.8 and 60.8 dB, and the first transmission-gate build gave
+61.4 dB at ss_cold (Transistor sine, recorded runs). The crossings have not been run again on the present front end (Crossings, recorded runs).
+The voltage across every device is not yet within 1.98 V at ff_hot (device_stress and
+bootstrap_stress in `signoff/pending`). The time and CPU of the run are in the design notes
+(CI time).
 Open findings and parts not built yet are listed in `signoff/pending` and in
 `doc/design_review.rst`.
 

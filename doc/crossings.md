@@ -112,3 +112,13 @@ Command: `signoff sim bench/long_runs.toml codes --corner tt --at temp=125 --at 
 
 The power-up excursion is gone at both crossings. The lowest node is now YP at the sampling edge of the pair where INN steps from 0.4 to 0 V after code 999 (the kick through the INN source), which misses the -0.2 V row by 1.5 mV at ff_hot_1v62. The codes miss there is the drivers' pull-up leakage described above. Both stay listed.
 
+
+### Plate drivers on VREF at ff, 125 C, 1.62 V
+
+Command: `signoff sim signoff/giasplitsar.toml codes --corner ff_hot --at vdd=1.62` on commit d7ba11c with the plate driver that commit a40f416 carries (high-Vt pull-up, gates on VREF), before the transmission-gate switches and the comparator cascodes were added; schematic front end, extracted array, RTL in d_cosim.
+
+| Crossing | codes max error | model against transistors | node_low (codes) |
+|---|---|---|---|
+| ff_hot_1v62 | 0.465 LSB | 0 codes | **-0.2016 V** |
+
+The leakage miss is closed: the codes read 249 960 119 899 449 999 600 59, the model's codes. The lowest node still misses the row by 1.6 mV. The five crossings have not been run again on the present front end (listed as crossings).

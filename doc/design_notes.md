@@ -161,6 +161,28 @@ The codes of these decks are resolved by the simulator to about one code, so any
 
 Under eight runs at once a codes run took 11.5 minutes of CPU against 11 alone. The wall time is met, and the CPU is 2.7 minutes over the budget (listed as ci_time). The converter decks take 84 of the 123 minutes, so what is left is the converter decks themselves: fewer or cheaper devices in the front end, or a bench that needs fewer simulated cycles.
 
+### Runs after the converter-deck change
+
+Commit 214a9e7 gave every converter deck device bypass and a 20 ns step ceiling. Its clean-clone run took 17.7 minutes and 96.8 minutes of CPU, but code_0 of the codes bench at tt read 249 against 250. Each option alone, on the same deck, left all eight codes as they were (`signoff sim signoff/giasplitsar.toml codes --corner tt` on copies of 214a9e7 with one option taken out), so the codes bench keeps bypass with the 5 ns ceiling, and the other converter decks keep both.
+
+The clean-clone run of commit 15a6410 (`time bash .ci/run` with an empty HOME, 8 cores, nothing else running) carries that change and the ratings work: the reset's silent conversion, which lengthens every converter run by nine cycles, and the overrange bench at three corners. It took 18.8 minutes (1130 s) and 106.2 minutes of user CPU. The spec stage passed 20 of 20 items in 863 s. Its fault stage stopped because the planted patch data_skips_last_decision no longer applied to the changed output register, so the patch was remade on the present RTL (the logic bench then reads 640 failures with it) and the run was repeated on the commit that carries the remade patch and these notes. Both limits hold (30 minutes and 120 minutes of CPU), so two cores take about an hour. CPU by bench of the 15a6410 run (`python3 bench/run_time.py` over the run folders; supply prints no CPU time, so its wall time is given):
+
+| Bench | Runs | Minutes | |
+|---|---|---|---|
+| codes | 3 | 22.7 | CPU |
+| codes_1msps | 3 | 20.2 | CPU |
+| model | 60 | 18.4 | CPU |
+| overrange | 3 | 12.1 | CPU |
+| trimsearch, trim-bus fault | 60 | 7.8 | CPU |
+| trimsearch | 60 | 7.7 | CPU |
+| supply | 1 | 6.4 | wall |
+| reset_conversion | 1 | 3.2 | CPU |
+| dacstep, bit 9 driver fault | 3 | 2.8 | CPU |
+| dacstep | 3 | 2.7 | CPU |
+| flow | 1 | 1.1 | wall |
+| array_steps (cdac_array) | 3 | 0.3 | CPU |
+| logic, logic_reset | 2 | below 0.1 | wall |
+
 ### Rows before and after
 
 Before: the clean-clone run of commit c62465a (README results of that run). After: the run above (both runs of this section gave the same figures). Converter rows are schematic front end with the extracted array; model rows come from the model.
