@@ -165,7 +165,7 @@ Under eight runs at once a codes run took 11.5 minutes of CPU against 11 alone. 
 
 Commit 214a9e7 gave every converter deck device bypass and a 20 ns step ceiling. Its clean-clone run took 17.7 minutes and 96.8 minutes of CPU, but code_0 of the codes bench at tt read 249 against 250. Each option alone, on the same deck, left all eight codes as they were (`signoff sim signoff/giasplitsar.toml codes --corner tt` on copies of 214a9e7 with one option taken out), so the codes bench keeps bypass with the 5 ns ceiling, and the other converter decks keep both.
 
-The clean-clone run of commit 15a6410 (`time bash .ci/run` with an empty HOME, 8 cores, nothing else running) carries that change and the ratings work: the reset's silent conversion, which lengthens every converter run by nine cycles, and the overrange bench at three corners. It took 18.8 minutes (1130 s) and 106.2 minutes of user CPU. The spec stage passed 20 of 20 items in 863 s. Its fault stage stopped because the planted patch data_skips_last_decision no longer applied to the changed output register, so the patch was remade on the present RTL (the logic bench then reads 640 failures with it) and the run was repeated on the commit that carries the remade patch and these notes. Both limits hold (30 minutes and 120 minutes of CPU), so two cores take about an hour. CPU by bench of the 15a6410 run (`python3 bench/run_time.py` over the run folders; supply prints no CPU time, so its wall time is given):
+The clean-clone run of commit 15a6410 (`time bash .ci/run` with an empty HOME, 8 cores, nothing else running) carries that change and the ratings work: the reset's silent conversion, which lengthens every converter run by nine cycles, and the overrange bench at three corners. It took 18.8 minutes (1130 s) and 106.2 minutes of user CPU. The spec stage passed 20 of 20 items in 863 s. Its fault stage stopped because the planted patch data_skips_last_decision no longer applied to the changed output register, so the patch was remade on the present RTL (the logic bench then reads 640 failures with it) and the run was repeated on commit ad1dd35, which carries the remade patch and these notes: SIGNOFF PASS for both configurations, 242 tests passed, 21.3 minutes (1276 s) and 119.5 minutes of user CPU, with the spec stage at 976 s and the faults at 280 s. Both limits hold (30 minutes and 120 minutes of CPU), but with half a minute of CPU to spare: the two runs of nearly the same commit differ by 13 % in CPU (106.2 and 119.5 minutes), so the budget has no margin left for the edges bench, whose row waits for the device stress. CPU by bench of the ad1dd35 run: codes 24.9, model 23.2, codes_1msps 20.6, overrange 15.3, trimsearch with the trim-bus fault 8.7, trimsearch 8.1, supply 6.6 (wall), reset_conversion 3.5, dacstep with the bit 9 fault 3.1, dacstep 2.8, flow 1.4 (wall), array_steps 0.3 minutes. CPU by bench of the 15a6410 run (`python3 bench/run_time.py` over the run folders; supply prints no CPU time, so its wall time is given):
 
 | Bench | Runs | Minutes | |
 |---|---|---|---|
