@@ -69,9 +69,10 @@ def deck(env, trim, clock_hz):
     return "\n".join(lines) + "\n.end\n"
 
 
-def decode(values, vdd):
+def decode(values, vdd, count=len(PAIRS)):
+    """The codes of the first count conversions, each read while VALID is high."""
     codes = []
-    for index in range(len(PAIRS)):
+    for index in range(count):
         if values[f"valid_{index}"] < vdd / 2:
             raise harness.BenchError(f"conversion {index}: VALID was low when its result was due")
         codes.append(sum((values[f"data_{index}_{bit}"] > vdd / 2) << bit for bit in range(10)))

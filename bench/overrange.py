@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 import harness  # noqa: E402
 import stimulus  # noqa: E402
 import stress  # noqa: E402
-from codes import link_logic  # noqa: E402
+from codes import decode, link_logic  # noqa: E402
 from edges import GROUPS  # noqa: E402
 from model.converter import lsb_volts  # noqa: E402
 
@@ -69,15 +69,6 @@ def deck(env, label):
     return "\n".join(lines) + "\n.end\n"
 
 
-def decode(values, vdd):
-    codes = []
-    for index in range(len(SEQUENCE)):
-        if values[f"valid_{index}"] < vdd / 2:
-            raise harness.BenchError(f"conversion {index}: VALID was low when its result was due")
-        codes.append(sum((values[f"data_{index}_{bit}"] > vdd / 2) << bit for bit in range(10)))
-    return codes
-
-
 def windows(times, period):
     """Stress windows: the holds (the reset steps, the reset hold after the silent conversion and the
     idle hold), the first trial of each over-range conversion (r3 to r4), the rest of those
@@ -98,7 +89,7 @@ def main():
     folder = Path(env["dir"])
     values = harness.run(deck(env, label), label, folder)
     vdd = float(env["vdd"])
-    codes = decode(values, vdd)
+    codes = [int(code) for code in decode(values, vdd, len(SEQUENCE))]
     period = 1 / CLOCK
     rows = stress.stress(stress.flatten(folder / f"{label}.sp", "xdut"), stress.read_raw(folder / f"{label}.raw"),
                          windows(timeline(period), period))

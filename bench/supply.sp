@@ -56,7 +56,7 @@ Cload_data1 data1 0 10f
 Cload_data0 data0 0 10f
 Cload_valid valid 0 10f
 
-* Device bypass and a 20 ns step ceiling, as in the other converter decks
+* Device bypass and a 20 ns step ceiling, as in the converter decks other than codes
 .options bypass=1 acct
 .tran 5n {51.5*period} 0 20n
 .meas tran vdd_1 avg i(Vsupply_meter) from={12.25*period} to={25.25*period}

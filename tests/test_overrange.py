@@ -43,7 +43,7 @@ def test_in_range_pair_sits_mid_code():
 
 def test_decode_refuses_a_missing_result():
     values = {f"valid_{index}": 1.8 for index in range(4)} | {f"data_{index}_{bit}": 0.0 for index in range(4) for bit in range(10)}
-    assert overrange.decode(values, 1.8) == [0, 0, 0, 0]
+    assert list(overrange.decode(values, 1.8, 4)) == [0, 0, 0, 0]
     values["valid_2"] = 0.0
     with pytest.raises(Exception, match="conversion 2"):
-        overrange.decode(values, 1.8)
+        overrange.decode(values, 1.8, 4)

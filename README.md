@@ -63,7 +63,8 @@ the start of every conversion and the end of every reset by an edge.
 
 Each input may take any level from 0 to 1.5 V, and any pair is a valid operating point. Full
 accuracy holds for abs(INP - INN) up to 0.75 V. Beyond it the code clips to 0 or 1023 and the
-next in-range conversion is exact: in the overrange bench (schematic front end, extracted array)
+next in-range conversion is exact: in the overrange bench (`signoff sim signoff/giasplitsar.toml overrange` on commit 58b0fe0, the
+front end of the sign-off run; schematic front end, extracted array)
 INN = 0 V with INP = 1.5 V reads 1023 and the reverse reads 0, and an in-range pair converted
 after them and a two-cycle idle hold reads the same code as the same pair converted again, at
 tt, ss_cold and ff_hot. For the one cycle from r3 to r4 of an over-range conversion the P top

@@ -74,7 +74,7 @@ The low-Vt transmission gates were replaced by bootstrapped standard-Vt NMOS swi
 
 ## Device ratings and over-range pairs
 
-The edges and overrange benches now read the largest gate-source, gate-drain and drain-source voltage of every MOSFET in the block (bench/stress.py, from the run's raw file), so a node row is no longer the only stress figure. Runs are `signoff sim signoff/giasplitsar.toml edges --corner CORNER` and `overrange --corner CORNER` on the schematic front end with the extracted array.
+The edges and overrange benches now read the largest gate-source, gate-drain and drain-source voltage of every MOSFET in the block (bench/stress.py, from the run's raw file), so a node row is no longer the only stress figure. Runs are `signoff sim signoff/giasplitsar.toml edges --corner CORNER` and `overrange --corner CORNER` on the schematic front end with the extracted array. Unless a bullet names its commit, its figures come from runs of the working tree between commits d7ba11c and 58b0fe0, each with the blocks that the bullet describes.
 
 - **The comparator's input pair saw VDD less the top plate.** While the StrongARM precharges, the pair's drains sit at VDD, and at INN = 0 the top plates sit at ground, so at 1.98 V the pair is at its rating before anything moves and any dip of YP or YN puts it over. A cascode with its gate at VDD between each input device and its integration node was tried first: low-Vt, it let the drain creep up to about 1.9 V over a long precharge at ff_hot and the pair read 2.07 V with YP at -0.17 V at r3; standard-Vt, the drain still reached 1.96 V in the overrange bench at ff_hot. The cascodes' gates now sit at VREF, which holds the drains a threshold below 1.5 V. At ss_cold the decision at a 0.68 V common mode takes 10.3 ns against 8.9 ns and the noise estimate is 133 uV against 135 uV, and at ff_hot 4.0 ns and 277 uV (comparator and comparator_noise benches, schematic).
 - **The comparator's latch held a stack node below ground.** In the overrange bench at tt the lower NMOS of each SR-latch NAND left its stack node floating once q_b or q fell, and the node sat below ground for about 450 ns, which put 2.01 V across the upper device. A minimum PMOS pull-up on each stack node held it at VDD, where the next kick took it 0.08 V above VDD at ff_hot (2.06 V from drain to source on the lower device for 80 ns). A minimum NMOS follower from VDD, gated by the latch output that is high while the lower device is off, now holds the node a threshold below VDD.
