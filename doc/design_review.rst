@@ -199,6 +199,11 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
      - Minor
      - Each reset edge takes its step from the phases and the code themselves, as a conversion's tracking does (r0, then code 512 under top_reset, tracking while RST_N is low, and r3 at the first edge after the release), so the hold is reached from any start state, with RST_N low over two edges after power-up. Closing top_reset and setting the code under it was tried first and took YP to -0.49 V (design notes).
      - ``logic_reset``: one case for each of 96 start states (RTL), all of which fail on the old sequence; the codes bench's node figures at tt and ff, 125 C, 1.62 V (doc/crossings.md).
+   * - C1
+     - The supply bench takes the kit cells as their schematic netlists, with no junction areas or cell wiring, so it under-counts their switching charge.
+     - Minor
+     - The README calls the figure a lower bound.
+     - ``supply`` bench, schematic.
 
 Switch bench
 ------------

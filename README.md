@@ -91,7 +91,7 @@ they simulate the extracted array. The model rows run 20 fixed mismatch seeds at
 | The same at 1 MS/s (stretch) | 2 LSB | 1.14 LSB | 3.71 LSB (missed) | 1.34 LSB | codes_1msps, the same |
 | Model codes against transistor codes | 1 LSB | 1 | 1 | 1 | codes, model against the same |
 | DAC step at the MSB transitions, searched trim | 0.5 to 1.5 LSB | 0.957 to 1.254 | 0.939 to 1.201 | 0.856 to 1.209 | dacstep, extracted array |
-| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of a code near 430 at INN = 1.5 V, 0 at 0.75 V and 1023 at 0 | 30 uA | 11.4 uA | | | supply, schematic, logic as kit transistors |
+| Supply current at 500 kS/s, 1.8 V (VDD and VREF), worst of a code near 430 at INN = 1.5 V, 0 at 0.75 V and 1023 at 0 | 30 uA | 11.4 uA | | | supply, schematic; kit cells as their schematic netlists, with no junction areas or cell wiring, so the figure is a lower bound |
 | Trim code against the best code, 20 seeds | 1 step | 0 | 0 | 0 | trimsearch, model from block simulations |
 | SNDR at -1 dBFS after trim, worst of 20 seeds | 57 dB | 59.2 dB | 59.7 dB | 58.3 dB | model, with .noise estimates |
 | Largest DNL after trim, worst of 20 seeds | 0.75 LSB | 0.43 LSB | 0.43 LSB | 0.64 LSB | model |
