@@ -114,8 +114,9 @@ with the NMOS switches, extracted array) gave 59.4 dB at tt, 61.3 dB at ss_cold 
 ff_hot against the model's 60.9, 60.8 and 60.8 dB, and the first transmission-gate build gave
 61.4 dB at ss_cold (Transistor sine, recorded runs). The crossings have not been run again on the present front end (Crossings, recorded runs).
 The voltage across every device is not yet within 1.98 V at ff_hot (device_stress and
-bootstrap_stress in `signoff/pending`). The clean-clone run of commit ad1dd35 took 21.3 minutes and 119.5 minutes of CPU on 8 cores,
-within the 30 minutes and 120 minutes that CI may spend (CI time, design notes).
+bootstrap_stress in `signoff/pending`). The clean-clone run of commit b8d3d1f took 27.2 minutes and 148.6 minutes of CPU on 8 cores:
+within the 30 minutes, but over the 120 minutes of CPU that CI may spend (ci_time in `signoff/pending`;
+CI time, design notes).
 Open findings and parts not built yet are listed in `signoff/pending` and in
 `doc/design_review.rst`.
 
