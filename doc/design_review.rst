@@ -188,7 +188,7 @@ that covers it now. Anything not built yet stands in ``signoff/pending``.
      - The clean-clone sign-off took 213 minutes of CPU and 51 minutes on 8 cores, against 120 minutes of CPU and a machine that may have two cores. Every model and trimsearch seed simulated sar_analog's sampling edge and every block of the model path.
      - Serious
      - A seed simulates only the blocks whose draw moves a figure that its own bench's rows read: the array weights, the noise and the droop everywhere, the sampling edge and the comparator threshold only for the offset row at tt, and no offset in the tester's search. The noise deck's transient step went from 5 ps to 20 ps (0.002% on the estimate). The converter decks could not be made faster without moving codes (design notes).
-     - ``make draws`` (two samples at tt and ff_hot, what each block's draw moves); ``.ci/run`` on a clean clone under ``time``, with the CPU minutes by bench from ``bench/run_time.py`` in the design notes.
+     - ``make draws`` (two samples at tt and ff_hot, what each block's draw moves); ``.ci/run`` on a clean clone under ``time``, with the CPU minutes by bench from ``bench/run_time.py`` in the design notes. The run of b8d3d1f took 148.6 minutes of CPU, over the 120 (ci_time in ``signoff/pending``).
    * - R30
      - The sampling switches were lone bootstrapped NMOS devices, where the specification lists transmission gates.
      - Minor

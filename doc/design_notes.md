@@ -183,7 +183,7 @@ The clean-clone run of commit 15a6410 (`time bash .ci/run` with an empty HOME, 8
 | array_steps (cdac_array) | 3 | 0.3 | CPU |
 | logic, logic_reset | 2 | below 0.1 | wall |
 
-The clean-clone run of commit b8d3d1f (`time bash .ci/run` with an empty HOME, 8 cores, nothing else of this session running), which changed only the README and the design review against b4985c7, gave SIGNOFF PASS for both configurations and 242 tests passed, in 27.2 minutes (1629 s) and 148.6 minutes of user CPU, with the spec stage at 1243 s and the faults at 350 s. Every bench took more CPU than in the ad1dd35 run (`python3 bench/run_time.py build/signoff/giasplitsar/spec`): codes 29.5, model 28.7, codes_1msps 25.9, overrange 20.4, trimsearch 8.8, supply 8.0 (wall), reset_conversion 4.7, dacstep 4.0, flow 1.6 (wall) minutes, 9 to 43 % above the figures above. No circuit, bench or option changed between the two, so the CPU a run takes varies with the machine by more than the budget's margin, and the CPU limit is missed on this run (ci_time). The fault stage's folders could not be summed: bench/run_time.py stops on the folder bit9_driver_from_bit8/run, which holds neither command.log nor run.log.
+The clean-clone run of commit b8d3d1f (`time bash .ci/run` with an empty HOME, 8 cores, nothing else of this session running), which changed only the README and the design review against b4985c7, gave SIGNOFF PASS for both configurations and 242 tests passed, in 27.2 minutes (1629 s) and 148.6 minutes of user CPU, with the spec stage at 1243 s and the faults at 350 s. CPU by bench (`python3 bench/run_time.py build/signoff/giasplitsar/spec build/signoff/giasplitsar/faults/*/run/spec`, 146.9 minutes in all): codes 29.5, model 28.7, codes_1msps 25.9, overrange 20.4, trimsearch with the trim-bus fault 11.0, trimsearch 8.8, supply 8.0 (wall), reset_conversion 4.7, dacstep with the bit 9 fault 4.2, dacstep 4.0, flow 1.6 (wall) minutes. Each is 9 to 43 % above its figure in the ad1dd35 run, with no circuit, deck or simulator option changed between the two (the benches differ only in the decode function that overrange now takes from codes). The machine's speed also moves on its own: dacstep at tt took 81 s of CPU within this run and 105 s alone on the same machine right after it (`signoff sim signoff/giasplitsar.toml dacstep --corner tt`, the same figures). So the CPU that a run takes varies with the machine by more than the budget's margin, and the CPU limit is missed on this run (ci_time).
 
 ### Rows before and after
 
